@@ -1,0 +1,44 @@
+#-------------------------------------------------------------------------------
+# Makefile  build, trim and sign-off of clutch-biquad
+#-------------------------------------------------------------------------------
+PYTHON  ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all deps build filter unit signoff test clean
+
+all: build
+
+#-------------------------------------------------------------------------------
+# Tools and generated netlists
+#-------------------------------------------------------------------------------
+deps:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
+	@command -v ngspice >/dev/null || { echo "ngspice is not installed"; exit 1; }
+	@command -v signoff >/dev/null || { echo "signoff is not installed"; exit 1; }
+
+# The DAC netlist is generated; signoff compares the committed copy with this one
+build: deps build/netlist/bias_dac.spice
+
+build/netlist/bias_dac.spice: scripts/gen_bias_dac.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) scripts/gen_bias_dac.py $@
+
+#-------------------------------------------------------------------------------
+# Trim at typical, unit tests, sign-off
+#-------------------------------------------------------------------------------
+filter: build
+	$(PYTHON) -m clutchbiquad.trim --corner tt
+
+unit: deps
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+test: unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,73 @@
+#-------------------------------------------------------------------------------
+# post.py  figures from the waveforms that the benches write
+#-------------------------------------------------------------------------------
+"""Post-processing of bench runs: python3 -m clutchbiquad.post BENCH.
+
+Reads the files that the deck wrote in its run folder and prints
+'name = number' lines.  Exits non-zero when a file is missing or garbled.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import extract, sim, spectrum
+
+# range: (pass tone, stop tone) in Hz, as the lowpass deck drives them
+LOWPASS_TONES = {"high": (1e6, 60e6), "low": (250e3, 15e6)}
+THD_TONES = {"thd_dbc": 1e6, "thd_f0_dbc": 10e6, "thd_f0_low_dbc": 2.5e6}
+
+
+def db(ratio):
+    return float(20 * np.log10(ratio))
+
+
+def lowpass(folder):
+    values = {}
+    for name, (pass_tone, stop_tone) in LOWPASS_TONES.items():
+        time, (source, out) = spectrum.read_columns(folder / f"lowpass_{name}.dat")
+        gain_in = spectrum.tones(time, source, [pass_tone, stop_tone])
+        gain_out = spectrum.tones(time, out, [pass_tone, stop_tone])
+        values[f"pass_{name}_db"] = db(gain_out[0] / gain_in[0])
+        values[f"stop_{name}_db"] = -db(gain_out[1] / gain_in[1])
+    return values
+
+
+def thd(folder):
+    values = {}
+    for name, tone in THD_TONES.items():
+        time, (out,) = spectrum.read_columns(folder / f"{name}.dat")
+        values[name] = spectrum.thd_db(time, out, tone)
+        values[name.replace("dbc", "out_mvpp")] = 2e3 * spectrum.tones(time, out, [tone])[0]
+    return values
+
+
+def pins(folder):
+    freq, response = sim.read_complex(folder / "pins_ac.dat")
+    fit = extract.pole_pair(freq, response)
+    return {"f0_default_mhz": fit.f0 / 1e6, "q_default": fit.q}
+
+
+BENCHES = {"lowpass": lowpass, "thd": thd, "pins": pins}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m clutchbiquad.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        values = BENCHES[argv[0]](folder)
+    except (spectrum.WaveformError, extract.ExtractionError, sim.SimulationError) as error:
+        print(f"post {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for key, value in values.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,113 @@
+=====================================
+clutch-biquad design review findings
+=====================================
+
+1 Review
+========
+
+The plan was reviewed before any circuit was designed, by reviewers who had no
+part in it and read only the specification and the plan. They worked concrete
+cases through it by hand, with no simulation, and reported only faults that
+they could show with a failing case. A later read of the plan and the
+specification added case R1, again without simulation. The plan was fixed for
+every finding and no limit was eased.
+
+2 Findings
+==========
+
+Each finding is listed in the following table with its failing case, its
+severity, the fix and the bench or run that covers it. The status column says
+whether that bench runs today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - tt, trimmed code, high range, 100 mVpp at out near f0. The gm pair
+       sees about 87 mV peak, beyond the +/-63 mV of a bare weak-inversion
+       pair, which gives about -34 dBc at 10 MHz and -35 dBc IM3 from two
+       blockers.
+     - high
+     - gm_cell with a linear range about three times a bare pair's, gm still
+       proportional to I_B / (n U_T). I_base raised to 15 uA.
+     - thd bench records thd_f0_dbc and thd_f0_low_dbc at every corner.
+       Two-tone IM3 waits for the model (pending).
+   * - DR2
+     - Loop bench with a single w port: a break outside the dda opens only
+       the N tie and R1, so an unstable amplifier could pass.
+     - medium
+     - Separate w and w_sense ports on dda, tied in vddda. The loop bench
+       breaks w between the second stage and its three loads.
+     - loop bench, pm_high_deg and pm_low_deg at every corner.
+   * - DR3
+     - Fast corner with the nulling resistor at 1/gm2 of typical. The first
+       stage node and the mirror doublet leave 53 to 55 degrees, and a long
+       second stage gives 21 degrees.
+     - medium
+     - Near-minimum L in the second stage and first-stage mirror, nulling
+       rppd near 1.3/gm2, second stage at about 150 uA, Cc not raised.
+     - loop bench at every corner.
+   * - DR4
+     - rc_slow_hot, high range, trimmed. RC spread alone gives Q = 0.849 and
+       the loop's excess phase lifts it to 0.90 to 0.98, above 0.919.
+     - high
+     - RC part of Q centred at 0.66. Voltage-section crossover kept at
+       170 MHz or more at 85 C, gm_cell mirror pole high, 0.5 pF out load.
+     - trim bench, q_high and q_low at every corner.
+   * - DR5
+     - Model f0 at fast and rc_slow_hot with an Early voltage of 4 V at Z:
+       g_z moves f0 by 2.3% and the DC gain by 0.4 dB.
+     - medium
+     - Block bench for g_z with the range switch in place; the model carries
+       g_z in w0, damping and DC gain.
+     - lowpass bench (pass_high_db, pass_low_db) runs. The model and its g_z
+       bench are not built yet (pending).
+   * - DR6
+     - rc_slow_hot, 1 MHz, 100 mVpp. The gm pair's sources rise as the
+       threshold falls, leaving the in1 device under 50 mV of Vds at the
+       signal peak. The tail row cannot see it.
+     - high
+     - PMOS mirror in weak inversion with short L. Every pair drain and
+       mirror output budgeted at 150 mV or more at all corners.
+     - thd bench at every corner. headroom bench records pair_vds_mv and
+       mirror_vsd_mv beside tail_vds_mv.
+   * - DR7
+     - fast and rc_slow_hot, high range. The floating section plate follows
+       Z and dips below ground, so the off switch conducts backwards and
+       gives HD2 of -25 to -44 dBc.
+     - high
+     - A PMOS from each section's bottom plate to its top plate holds the
+       plate at the node in the high range.
+     - thd bench at fast and rc_slow_hot, from a settled start.
+   * - DR8
+     - Power up in the high range and switch to the low range. The section
+       plate falls by 0.75 V and kicks out by about 0.56 V.
+     - medium
+     - The datasheet states the step and its settling time.
+     - rangestep bench records step_mv and settle_us at every corner.
+   * - DR9
+     - range_low or a tune pin left open: a floating gate leaves the switch
+       half on or moves f0 by up to 25%.
+     - medium
+     - Weak pin bias of 0.5 uA or less, so open pins give the high range at
+       code 32.
+     - pins bench records default_code, default_range_low and
+       f0_default_mhz.
+   * - R1
+     - f0 read where LP crosses -90 degrees. An excess phase of 0.087 rad at
+       10 MHz delays the LP response, so the -90 degree point lies near
+       9.43 MHz. Trimming that reading to 10 MHz leaves the poles near
+       10.6 MHz while the f0 row reads no error.
+     - high
+     - f0 and Q are those of the pole pair, fitted to LP with a free
+       forward-path delay, in every bench. The model must use the same
+       definition.
+     - Unit tests of the extraction, including a biquad with 0.1 rad of
+       added lag and one with an extra pole at 20 f0. The model side waits
+       for the model (pending).

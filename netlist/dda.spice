@@ -1,0 +1,108 @@
+*-------------------------------------------------------------------------------
+* dda.spice  differential difference amplifier, Miller compensated
+*-------------------------------------------------------------------------------
+
+.subckt dda z n p w w_sense ib vdd vss
+
+*-------------------------------------------------------------------------------
+* Bias
+*-------------------------------------------------------------------------------
+Xbias_shift  ib         bias       vss        rppd           w=0.5u     l=40u    b=0
+Xbias_casc   bias       ib         bias_mid   vss    sg13_lv_nmos   w=10u    l=0.5u   ng=2
+Xbias_diode  bias_mid   bias       vss        vss    sg13_lv_nmos   w=10u    l=1u     ng=2
+
+Xtail_zn_1   tail_zn    bias       vss        vss    sg13_lv_nmos   w=10u    l=1u     ng=2
+Xtail_zn_2   tail_zn    bias       vss        vss    sg13_lv_nmos   w=10u    l=1u     ng=2
+Xtail_pw_1   tail_pw    bias       vss        vss    sg13_lv_nmos   w=10u    l=1u     ng=2
+Xtail_pw_2   tail_pw    bias       vss        vss    sg13_lv_nmos   w=10u    l=1u     ng=2
+
+*-------------------------------------------------------------------------------
+* Input pairs
+*-------------------------------------------------------------------------------
+Xz_1         stage1     z          tail_zn    vss    sg13_lv_nmos   w=12u    l=0.13u  ng=6
+Xz_2         stage1     z          tail_zn    vss    sg13_lv_nmos   w=12u    l=0.13u  ng=6
+Xn_1         mirror     n          tail_zn    vss    sg13_lv_nmos   w=12u    l=0.13u  ng=6
+Xn_2         mirror     n          tail_zn    vss    sg13_lv_nmos   w=12u    l=0.13u  ng=6
+Xp_1         stage1     p          tail_pw    vss    sg13_lv_nmos   w=12u    l=0.13u  ng=6
+Xp_2         stage1     p          tail_pw    vss    sg13_lv_nmos   w=12u    l=0.13u  ng=6
+Xw_1         mirror     w_sense    tail_pw    vss    sg13_lv_nmos   w=12u    l=0.13u  ng=6
+Xw_2         mirror     w_sense    tail_pw    vss    sg13_lv_nmos   w=12u    l=0.13u  ng=6
+
+*-------------------------------------------------------------------------------
+* Mirror load
+*-------------------------------------------------------------------------------
+Xmirror_1    mirror     mirror     vdd        vdd    sg13_lv_pmos   w=13u    l=0.25u  ng=4
+Xmirror_2    mirror     mirror     vdd        vdd    sg13_lv_pmos   w=13u    l=0.25u  ng=4
+Xload_1      stage1     mirror     vdd        vdd    sg13_lv_pmos   w=13u    l=0.25u  ng=4
+Xload_2      stage1     mirror     vdd        vdd    sg13_lv_pmos   w=13u    l=0.25u  ng=4
+
+*-------------------------------------------------------------------------------
+* Second stage
+*-------------------------------------------------------------------------------
+Xdrive_1     w          stage1     vdd        vdd    sg13_lv_pmos   w=13u    l=0.25u  ng=4
+Xdrive_2     w          stage1     vdd        vdd    sg13_lv_pmos   w=13u    l=0.25u  ng=4
+Xdrive_3     w          stage1     vdd        vdd    sg13_lv_pmos   w=13u    l=0.25u  ng=4
+Xdrive_4     w          stage1     vdd        vdd    sg13_lv_pmos   w=13u    l=0.25u  ng=4
+Xdrive_5     w          stage1     vdd        vdd    sg13_lv_pmos   w=13u    l=0.25u  ng=4
+Xdrive_6     w          stage1     vdd        vdd    sg13_lv_pmos   w=13u    l=0.25u  ng=4
+Xdrive_7     w          stage1     vdd        vdd    sg13_lv_pmos   w=13u    l=0.25u  ng=4
+Xdrive_8     w          stage1     vdd        vdd    sg13_lv_pmos   w=13u    l=0.25u  ng=4
+Xdrive_9     w          stage1     vdd        vdd    sg13_lv_pmos   w=13u    l=0.25u  ng=4
+Xdrive_10    w          stage1     vdd        vdd    sg13_lv_pmos   w=13u    l=0.25u  ng=4
+Xdrive_11    w          stage1     vdd        vdd    sg13_lv_pmos   w=13u    l=0.25u  ng=4
+Xdrive_12    w          stage1     vdd        vdd    sg13_lv_pmos   w=13u    l=0.25u  ng=4
+Xdrive_13    w          stage1     vdd        vdd    sg13_lv_pmos   w=13u    l=0.25u  ng=4
+Xdrive_14    w          stage1     vdd        vdd    sg13_lv_pmos   w=13u    l=0.25u  ng=4
+
+Xsink_casc_1 w          ib         sink_mid   vss    sg13_lv_nmos   w=10u    l=0.5u   ng=2
+Xsink_casc_2 w          ib         sink_mid   vss    sg13_lv_nmos   w=10u    l=0.5u   ng=2
+Xsink_casc_3 w          ib         sink_mid   vss    sg13_lv_nmos   w=10u    l=0.5u   ng=2
+Xsink_casc_4 w          ib         sink_mid   vss    sg13_lv_nmos   w=10u    l=0.5u   ng=2
+Xsink_casc_5 w          ib         sink_mid   vss    sg13_lv_nmos   w=10u    l=0.5u   ng=2
+Xsink_casc_6 w          ib         sink_mid   vss    sg13_lv_nmos   w=10u    l=0.5u   ng=2
+Xsink_casc_7 w          ib         sink_mid   vss    sg13_lv_nmos   w=10u    l=0.5u   ng=2
+Xsink_casc_8 w          ib         sink_mid   vss    sg13_lv_nmos   w=10u    l=0.5u   ng=2
+Xsink_casc_9 w          ib         sink_mid   vss    sg13_lv_nmos   w=10u    l=0.5u   ng=2
+Xsink_casc_10 w          ib         sink_mid   vss    sg13_lv_nmos   w=10u    l=0.5u   ng=2
+Xsink_casc_11 w          ib         sink_mid   vss    sg13_lv_nmos   w=10u    l=0.5u   ng=2
+Xsink_casc_12 w          ib         sink_mid   vss    sg13_lv_nmos   w=10u    l=0.5u   ng=2
+Xsink_casc_13 w          ib         sink_mid   vss    sg13_lv_nmos   w=10u    l=0.5u   ng=2
+Xsink_casc_14 w          ib         sink_mid   vss    sg13_lv_nmos   w=10u    l=0.5u   ng=2
+Xsink_casc_15 w          ib         sink_mid   vss    sg13_lv_nmos   w=10u    l=0.5u   ng=2
+Xsink_1      sink_mid   bias       vss        vss    sg13_lv_nmos   w=10u    l=1u     ng=2
+Xsink_2      sink_mid   bias       vss        vss    sg13_lv_nmos   w=10u    l=1u     ng=2
+Xsink_3      sink_mid   bias       vss        vss    sg13_lv_nmos   w=10u    l=1u     ng=2
+Xsink_4      sink_mid   bias       vss        vss    sg13_lv_nmos   w=10u    l=1u     ng=2
+Xsink_5      sink_mid   bias       vss        vss    sg13_lv_nmos   w=10u    l=1u     ng=2
+Xsink_6      sink_mid   bias       vss        vss    sg13_lv_nmos   w=10u    l=1u     ng=2
+Xsink_7      sink_mid   bias       vss        vss    sg13_lv_nmos   w=10u    l=1u     ng=2
+Xsink_8      sink_mid   bias       vss        vss    sg13_lv_nmos   w=10u    l=1u     ng=2
+Xsink_9      sink_mid   bias       vss        vss    sg13_lv_nmos   w=10u    l=1u     ng=2
+Xsink_10     sink_mid   bias       vss        vss    sg13_lv_nmos   w=10u    l=1u     ng=2
+Xsink_11     sink_mid   bias       vss        vss    sg13_lv_nmos   w=10u    l=1u     ng=2
+Xsink_12     sink_mid   bias       vss        vss    sg13_lv_nmos   w=10u    l=1u     ng=2
+Xsink_13     sink_mid   bias       vss        vss    sg13_lv_nmos   w=10u    l=1u     ng=2
+Xsink_14     sink_mid   bias       vss        vss    sg13_lv_nmos   w=10u    l=1u     ng=2
+Xsink_15     sink_mid   bias       vss        vss    sg13_lv_nmos   w=10u    l=1u     ng=2
+
+*-------------------------------------------------------------------------------
+* Miller compensation
+*-------------------------------------------------------------------------------
+Xnull        stage1     miller     vss        rppd           w=1u       l=3u     b=0
+Xcomp        miller     w                     cap_cmim       w=12.2u    l=12.2u
+Cp_w         w          vss                   11f
+
+*-------------------------------------------------------------------------------
+* Wire loads
+*-------------------------------------------------------------------------------
+* estimated wire load
+Cw_z         z          vss        5f
+Cw_n         n          vss        5f
+Cw_p         p          vss        5f
+Cw_w         w          vss        10f
+Cw_w_sense   w_sense    vss        5f
+Cw_ib        ib         vss        10f
+Cw_stage1    stage1     vss        5f
+Cw_mirror    mirror     vss        3f
+
+.ends dda

@@ -1,0 +1,62 @@
+*-------------------------------------------------------------------------------
+* range_bank.spice  switched capacitor bank for the two ranges
+*-------------------------------------------------------------------------------
+
+.subckt range_bank x z in2 in3 range_low vdd vss
+
+* Each section switch is split into two NMOS in series. In the high range the
+* middle node is lifted to vdd, so the upper device sees a negative Vgs. A single
+* NMOS sized for the on-resistance leaks about 25 nA at 85 C.
+
+*-------------------------------------------------------------------------------
+* C1 at node x
+*-------------------------------------------------------------------------------
+Xc1          x         in2        cap_cmim               w=35.5u  l=35.5u           $ x at 3.0 pF with 0.6 pF outside
+Xsection1a   x         b1         cap_cmim               w=56.2u  l=56.2u           $ half of 9.5 pF, 8 pF cmim limit
+Xsection1b   x         b1         cap_cmim               w=56.2u  l=56.2u           $ half of 9.5 pF, 8 pF cmim limit
+
+Xupper1      b1        range_low  mid1   vss  sg13_lv_nmos  w=28u    l=0.13u  ng=8  $ 29 Ohm when hot, half of 70 Ohm
+Xlower1      mid1      range_low  vss    vss  sg13_lv_nmos  w=28u    l=0.13u  ng=8  $ 29 Ohm when hot, half of 70 Ohm
+Xhold1       b1        range_low  x      vdd  sg13_lv_pmos  w=2u     l=0.13u        $ DC path only, b1 follows x
+Xlift1       mid1      range_low  vdd    vdd  sg13_lv_pmos  w=0.5u   l=0.13u        $ carries 70 nA of lower leakage
+
+*-------------------------------------------------------------------------------
+* C2 at node z
+*-------------------------------------------------------------------------------
+Xc2          z         in3        cap_cmim               w=28u    l=28u             $ z at 1.6 pF with 0.15 pF outside
+Xsection2    z         b2         cap_cmim               w=58.1u  l=58.1u           $ 5.1 pF, three times node z
+
+Xupper2      b2        range_low  mid2   vss  sg13_lv_nmos  w=14u    l=0.13u  ng=4  $ 58 Ohm when hot, half of 130 Ohm
+Xlower2      mid2      range_low  vss    vss  sg13_lv_nmos  w=14u    l=0.13u  ng=4  $ 58 Ohm when hot, half of 130 Ohm
+Xhold2       b2        range_low  z      vdd  sg13_lv_pmos  w=2u     l=0.13u        $ DC path only, b2 follows z
+Xlift2       mid2      range_low  vdd    vdd  sg13_lv_pmos  w=0.5u   l=0.13u        $ carries 35 nA of lower leakage
+
+*-------------------------------------------------------------------------------
+* range_low pull-down
+*-------------------------------------------------------------------------------
+Xweak01      range_low vdd        weak1  vss  sg13_lv_nmos  w=0.15u  l=10u          $ ten in series, 0.34 uA at most
+Xweak02      weak1     vdd        weak2  vss  sg13_lv_nmos  w=0.15u  l=10u          $ ten in series, 0.34 uA at most
+Xweak03      weak2     vdd        weak3  vss  sg13_lv_nmos  w=0.15u  l=10u          $ ten in series, 0.34 uA at most
+Xweak04      weak3     vdd        weak4  vss  sg13_lv_nmos  w=0.15u  l=10u          $ ten in series, 0.34 uA at most
+Xweak05      weak4     vdd        weak5  vss  sg13_lv_nmos  w=0.15u  l=10u          $ ten in series, 0.34 uA at most
+Xweak06      weak5     vdd        weak6  vss  sg13_lv_nmos  w=0.15u  l=10u          $ ten in series, 0.34 uA at most
+Xweak07      weak6     vdd        weak7  vss  sg13_lv_nmos  w=0.15u  l=10u          $ ten in series, 0.34 uA at most
+Xweak08      weak7     vdd        weak8  vss  sg13_lv_nmos  w=0.15u  l=10u          $ ten in series, 0.34 uA at most
+Xweak09      weak8     vdd        weak9  vss  sg13_lv_nmos  w=0.15u  l=10u          $ ten in series, 0.34 uA at most
+Xweak10      weak9     vdd        vss    vss  sg13_lv_nmos  w=0.15u  l=10u          $ ten in series, 0.34 uA at most
+
+*-------------------------------------------------------------------------------
+* Plate parasitics and wire loads
+*-------------------------------------------------------------------------------
+Cp_in2       in2       vss        95f                                               $ bottom plate, 5% of C1
+Cp_b1        b1        vss        475f                                              $ bottom plate, 5% of the section
+Cp_in3       in3       vss        59f                                               $ bottom plate, 5% of C2
+Cp_b2        b2        vss        253f                                              $ bottom plate, 5% of the section
+
+Cw_x         x         vss        20f                                               $ estimated wire load
+Cw_z         z         vss        10f                                               $ estimated wire load
+Cw_in2       in2       vss        5f                                                $ estimated wire load
+Cw_in3       in3       vss        5f                                                $ estimated wire load
+Cw_range_low range_low vss        10f                                               $ estimated wire load
+
+.ends range_bank
