@@ -44,13 +44,45 @@ def thd(folder):
     return values
 
 
+# wrdata columns of the headroom deck, after time and out
+HEADROOM_COLUMNS = {
+    "tail": ["gm_tail1", "gm_tail2", "dda_tail_zn", "dda_tail_pw"],
+    "pair": ["gm_a1", "gm_a2", "gm_b1", "gm_b2", "dda_z", "dda_n", "dda_p", "dda_w"],
+    "mirror": ["gm_source_a"],
+    "drive": ["dda_drive"],
+}
+HEADROOM_CASES = 4
+
+
+def headroom(folder):
+    names = [name for group in HEADROOM_COLUMNS.values() for name in group]
+    least = {group: np.inf for group in HEADROOM_COLUMNS}
+    swing = np.inf
+    for case in range(1, HEADROOM_CASES + 1):
+        time, columns = spectrum.read_columns(folder / f"headroom_{case}.dat")
+        if len(columns) != len(names) + 1:
+            raise spectrum.WaveformError(
+                f"headroom_{case}.dat holds {len(columns)} vectors, not {len(names) + 1}")
+        swing = min(swing, float(np.ptp(columns[0])))
+        by_name = dict(zip(names, columns[1:]))
+        for group, members in HEADROOM_COLUMNS.items():
+            least[group] = min(least[group], min(float(np.min(by_name[name])) for name in members))
+    return {
+        "tail_vds_mv": 1e3 * least["tail"],
+        "pair_vds_mv": 1e3 * least["pair"],
+        "mirror_vsd_mv": 1e3 * least["mirror"],
+        "drive_vsd_mv": 1e3 * least["drive"],
+        "out_mvpp": 1e3 * swing,
+    }
+
+
 def pins(folder):
     freq, response = sim.read_complex(folder / "pins_ac.dat")
     fit = extract.pole_pair(freq, response)
     return {"f0_default_mhz": fit.f0 / 1e6, "q_default": fit.q}
 
 
-BENCHES = {"lowpass": lowpass, "thd": thd, "pins": pins}
+BENCHES = {"lowpass": lowpass, "thd": thd, "headroom": headroom, "pins": pins}
 
 
 def main(argv=None):

@@ -32,7 +32,7 @@ def _check(time, value, frequencies):
     for frequency in frequencies:
         if frequency <= 0:
             raise WaveformError("tone frequencies must be positive")
-        if frequency * span < 1:
+        if frequency * span < 1 - 1e-6:
             raise WaveformError(f"window of {span:.3g} s holds no whole period of {frequency:.3g} Hz")
         if frequency * step > 0.25:
             raise WaveformError(f"samples {step:.3g} s apart are too sparse for {frequency:.3g} Hz")

@@ -59,6 +59,8 @@ def figures(fits, target, name):
         f"f0_mid_{name}_err_pct": abs(f0[MID_CODE] / target - 1) * 100,
         f"code_{name}": code,
         f"f0_{name}_mhz": f0[code] / 1e6,
+        f"f0_{name}_first_mhz": f0[0] / 1e6,
+        f"f0_{name}_last_mhz": f0[-1] / 1e6,
     }
 
 
@@ -135,7 +137,10 @@ def main(argv=None):
             code = values[f"code_{name}"]
             print(f"{name} range: code {code}, f0 {values[f'f0_{name}_mhz']:.3f} MHz "
                   f"({values[f'f0_{name}_err_pct']:.2f}% from {target / 1e6:g} MHz), "
-                  f"Q {values[f'q_{name}']:.3f}, largest step {values[f'step_{name}_pct']:.2f}%")
+                  f"Q {values[f'q_{name}']:.3f}, largest step {values[f'step_{name}_pct']:.2f}%, "
+                  f"code 32 {values[f'f0_mid_{name}_err_pct']:.1f}% off, "
+                  f"span {values[f'f0_{name}_first_mhz']:.3f} to "
+                  f"{values[f'f0_{name}_last_mhz']:.3f} MHz")
         else:
             for key, value in values.items():
                 print(f"{key} = {value:.6g}")

@@ -1,0 +1,70 @@
+* headroom.sp  pair, tail and mirror voltages under a 100 mVpp output
+*-------------------------------------------------------------------------------
+.param code=63 range=0 range_end=0 t_range=1 r_pin=1k
+.include netlist/vddda.spice
+.include bench/fixture.spice
+
+* Code 63 carries the most current, so the pair sources sit lowest. The in1
+* common mode is run at both ends of its 20 mV window: low for the tails,
+* high for the mirror output at z. An AC run first sizes in1 for exactly
+* 100 mVpp at out, because f0 at code 63 is well above 10 MHz.
+Vsupply vdd     0 {vdd}
+Vin1    in1_src 0 dc {agnd + cm} ac 1 sin({agnd + cm} {a_in} {f_in})
+.param a_in=50m f_in=1Meg cm=-20m
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(vdd) v(out) v(in1_src) v(xdut.xfilter.z) v(xdut.xfilter.w)
++ v(xdut.xfilter.xcore.xgm.tail1) v(xdut.xfilter.xcore.xgm.tail2)
++ v(xdut.xfilter.xcore.xgm.side_a) v(xdut.xfilter.xcore.xgm.side_b)
++ v(xdut.xfilter.xcore.xdda.tail_zn) v(xdut.xfilter.xcore.xdda.tail_pw)
++ v(xdut.xfilter.xcore.xdda.stage1) v(xdut.xfilter.xcore.xdda.mirror)
+
+ac lin 10 1Meg 10Meg
+let gain_1m  = mag(v(out)[0] / v(in1_src)[0])
+let gain_10m = mag(v(out)[9] / v(in1_src)[9])
+let a_1m     = 0.05 / gain_1m
+let a_10m    = 0.05 / gain_10m
+echo "gain_1mhz = $&gain_1m"
+echo "gain_10mhz = $&gain_10m"
+set amplitude_1m = "$&a_1m"
+set amplitude_10m = "$&a_10m"
+
+foreach case 1 2 3 4
+  if $case = 1
+    alterparam a_in=$amplitude_1m
+  end
+  if $case = 2
+    alterparam cm=20m
+  end
+  if $case = 3
+    alterparam cm=-20m
+    alterparam a_in=$amplitude_10m
+    alterparam f_in=10Meg
+  end
+  if $case = 4
+    alterparam cm=20m
+  end
+  reset
+  tran 1n 3u 1u 1n
+  linearize
+  let gm_tail1      = v(xdut.xfilter.xcore.xgm.tail1)
+  let gm_tail2      = v(xdut.xfilter.xcore.xgm.tail2)
+  let dda_tail_zn   = v(xdut.xfilter.xcore.xdda.tail_zn)
+  let dda_tail_pw   = v(xdut.xfilter.xcore.xdda.tail_pw)
+  let gm_a1         = v(xdut.xfilter.xcore.xgm.side_a) - gm_tail1
+  let gm_a2         = v(xdut.xfilter.xcore.xgm.side_a) - gm_tail2
+  let gm_b1         = v(xdut.xfilter.xcore.xgm.side_b) - gm_tail1
+  let gm_b2         = v(xdut.xfilter.xcore.xgm.side_b) - gm_tail2
+  let dda_z         = v(xdut.xfilter.xcore.xdda.stage1) - dda_tail_zn
+  let dda_n         = v(xdut.xfilter.xcore.xdda.mirror) - dda_tail_zn
+  let dda_p         = v(xdut.xfilter.xcore.xdda.stage1) - dda_tail_pw
+  let dda_w         = v(xdut.xfilter.xcore.xdda.mirror) - dda_tail_pw
+  let gm_source_a   = v(vdd) - v(xdut.xfilter.z)
+  let dda_drive     = v(vdd) - v(xdut.xfilter.w)
+  wrdata headroom_{$case}.dat out gm_tail1 gm_tail2 dda_tail_zn dda_tail_pw
+  + gm_a1 gm_a2 gm_b1 gm_b2 dda_z dda_n dda_p dda_w gm_source_a dda_drive
+end
+.endc
+.end
