@@ -5,11 +5,11 @@ clutch-biquad design review findings
 1 Review
 ========
 
-The plan was reviewed before any circuit was designed, by reviewers who had no
-part in it and read only the specification and the plan. They worked concrete
+The architecture was reviewed before any circuit was designed, by reviewers who had no
+part in it and read only the specification and the architecture. They worked concrete
 cases through it by hand, with no simulation, and reported only faults that
-they could show with a failing case. A later read of the plan and the
-specification added case R1, again without simulation. The plan was fixed for
+they could show with a failing case. A later read of the architecture and the
+specification added case R1, again without simulation. The architecture was fixed for
 every finding and no limit was eased.
 
 2 Findings
@@ -34,8 +34,8 @@ whether that bench runs today.
        pair, which gives about -34 dBc at 10 MHz and -35 dBc IM3 from two
        blockers.
      - high
-     - gm_cell with a linear range about three times a bare pair's, gm still
-       proportional to I_B / (n U_T). I_base raised to 15 uA.
+     - gm_cell built as a multi-tanh triplet, outer pairs skewed 18:1, with
+       gm = 5.7 / V x I_B at tt. The DAC reference rose to 15 uA.
      - thd bench records thd_f0_dbc and thd_f0_low_dbc at every corner.
        Two-tone IM3 waits for the model (pending).
    * - DR2
@@ -111,3 +111,63 @@ whether that bench runs today.
      - Unit tests of the extraction, including a biquad with 0.1 rad of
        added lag and one with an extra pole at 20 f0. The model side waits
        for the model (pending).
+
+3 Status on the schematic
+=========================
+
+The status of each finding after the first transistor-level cut is given in
+the following table. The figures come from one run of ``signoff run
+signoff/clutch_biquad.toml`` on 2026-12-24, on the schematic netlists, and are
+the worst over the five corners unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 12
+
+   * - ID
+     - Result
+     - Status
+   * - DR1
+     - THD at 10 MHz and 100 mVpp is -29.9 dBc at rc_fast_cold and -35.4 dBc
+       at tt, against the architecture's -45 dBc; in the low range -31.0 dBc. The
+       gm_cell is not the limit: with an ideal dda the same tt run gives
+       -52.9 dBc. The dda pairs see about 75 mV of differential swing, and
+       their tails, whose Vds follows the (z, n) common mode, change current
+       by an estimated several percent, so the two pairs stop cancelling. With ideal tail
+       sources the tt run gives -44.6 dBc. IM3 waits for the model.
+     - open, listed
+   * - DR2
+     - Loop bench breaks w inside vddda: phase margin 57.1 to 70.1 degrees.
+     - met
+   * - DR3
+     - Phase margin at fast 61.1 degrees with a 2.3 kOhm nulling rppd.
+     - met
+   * - DR4
+     - q_high 0.885 at rc_slow_hot, q_low 0.531 at rc_fast_cold.
+     - met
+   * - DR5
+     - The pass gain is -0.29 to -0.49 dB, so g_z of the gm_cell (about
+       2.8 uS at 30 uA against 167 uS) is larger than the architecture's 0.2 dB
+       assumed. The model and its g_z bench are not built.
+     - open, listed
+   * - DR6
+     - Least pair Vds 154 mV (slow) at code 63 with 100 mVpp. The gm_cell
+       mirror output Vsd at the peak of z is 117 mV at slow and 139 mV at
+       rc_slow_hot, under the architecture's 150 mV, because z reaches about 0.96 V with
+       in1 20 mV high on a 1.08 V supply.
+     - pairs met, mirror open, listed
+   * - DR7
+     - THD at 1 MHz from a settled start: -50.5 dBc at fast, -45.7 dBc at
+       rc_slow_hot.
+     - met
+   * - DR8
+     - Step of 566 to 578 mV at out, settled to 1 mV within 0.33 to 0.48 us.
+     - recorded
+   * - DR9
+     - Open pins read code 32 and the high range at every corner; f0 is
+       9.12 to 13.56 MHz.
+     - met
+   * - R1
+     - The extraction fits the pole pair with a free delay. The model does
+       not exist yet.
+     - model part listed

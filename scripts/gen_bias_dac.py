@@ -18,11 +18,11 @@ RULE = "*" + "-" * 79
 UNIT_PMOS = "w=2u    l=10u"
 UNIT_NMOS = "w=2u    l=10u"
 
-MASTER_UNITS = 7
-MIRROR_UNITS = 5
+MASTER_UNITS = 2
+MIRROR_UNITS = 3
 REFERENCE_UNITS = 21
-BASE_UNITS = 21
-DDA_UNITS = 28
+BASE_UNITS = 18
+DDA_UNITS = 14
 BITS = 6
 
 
@@ -56,17 +56,17 @@ def netlist():
 
     lines += title("Master diode, mirror and PMOS reference")
     lines += [device(f"Xmaster_{index}", "ibias", "ibias", "vss", "vss",
-                     "sg13_lv_nmos", UNIT_NMOS, "master diode, 1.43 uA a unit")
+                     "sg13_lv_nmos", UNIT_NMOS, "master diode, 5 uA a unit")
               for index in range(1, MASTER_UNITS + 1)]
     lines += [device(f"Xmirror_{index}", "pbias", "ibias", "vss", "vss",
-                     "sg13_lv_nmos", UNIT_NMOS, "5:7 mirror, 7.1 uA reference")
+                     "sg13_lv_nmos", UNIT_NMOS, "3:2 mirror, 15 uA reference")
               for index in range(1, MIRROR_UNITS + 1)]
     lines += units("reference", REFERENCE_UNITS, "pbias", "pbias",
-                   "reference diode, 21 units of 0.34 uA")
+                   "reference diode, 21 units of 0.71 uA")
 
     lines += title(f"Base leg, {BASE_UNITS} units, always on")
     lines += units("base", BASE_UNITS, "ib_gm", "pbias",
-                   "unit, 0.34 uA, sigma about 0.4%")
+                   "unit, 0.71 uA, sigma about 0.4%")
 
     lines += title("Binary legs")
     lines += [
@@ -84,10 +84,10 @@ def netlist():
                             "w=1u    l=0.13u", "passes pbias, no DC current"))
         lines.append(device(f"Xoff_{bit}", gate, pin, "vdd", "vdd", "sg13_lv_pmos",
                             "w=0.5u  l=0.13u", "turns the leg off, no DC current"))
-        lines += units(f"bit{bit}", count, "ib_gm", gate, "unit, 0.34 uA, sigma about 0.4%")
+        lines += units(f"bit{bit}", count, "ib_gm", gate, "unit, 0.71 uA, sigma about 0.4%")
 
     lines += title(f"dda bias output, {DDA_UNITS} units")
-    lines += units("dda", DDA_UNITS, "ib_dda", "pbias", "unit, 28 x 0.34 uA = 9.5 uA")
+    lines += units("dda", DDA_UNITS, "ib_dda", "pbias", "unit, 14 x 0.71 uA = 10 uA")
 
     lines += title("Weak pin bias")
     lines.append("* tune0 to tune4 sink and tune5 sources about 0.2 uA, so open pins give code 32.")

@@ -1,0 +1,31 @@
+=========================================
+THD at f0 limited by the dda tails (open)
+=========================================
+
+Symptom
+=======
+
+The thd bench gives -35.4 dBc at 10 MHz and tt with 100 mVpp at out, and
+-29.9 dBc at rc_fast_cold, against the architecture's budget of -45 dBc.
+THD at 1 MHz is -43.8 dBc at slow, which meets the specification's -40 dBc
+with little margin.
+
+Cause
+=====
+
+Debug runs of the tt thd deck swapped one part at a time. An ideal gm gave
+-35.4 dBc, an ideal dda -52.9 dBc, and ideal current sources for the two dda
+tails -44.6 dBc; a 50 kOhm resistor beside those ideal sources brought back
+-36.0 dBc. The dda pairs run in weak inversion and see about 75 mV of
+differential swing, so they are far from linear and rely on the two pairs
+cancelling. The (z, n) tail node follows a common mode of about 3/4 of z while
+the (p, w) tail barely moves, and the short-L tails change current with their
+Vds.
+
+Fix
+===
+
+Not fixed yet, and listed as pending. A cascode tail does not fit under the
+slow corner's 165 mV. Candidates are degenerated pairs on split tails, which
+extend the linear range without a DC drop, with the Miller capacitor scaled
+to keep the crossover.
