@@ -43,6 +43,14 @@ def test_thd_sees_a_factor_of_two():
     assert thd_db(time, large, 1e6) - thd_db(time, small, 1e6) == pytest.approx(6.02, abs=0.01)
 
 
+def test_window_of_one_period_from_simulator_times():
+    # wrdata prints 3.0e-6 and 4.0e-6, whose difference rounds below 1 us
+    time = np.linspace(3.0e-6, 4.0e-6, 2001)
+    assert (time[-1] - time[0]) * 1e6 < 1
+    value = 0.05 * np.sin(2 * np.pi * 1e6 * time)
+    assert tones(time, value, [1e6])[0] == pytest.approx(0.05, rel=1e-6)
+
+
 @pytest.mark.parametrize("bad_time", [
     np.linspace(0, 0.5e-6, 100),          # shorter than one period
     np.linspace(0, 2e-6, 6),              # too few samples
