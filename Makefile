@@ -32,7 +32,10 @@ filter: build
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
+# The pending list is printed first, so that every open row shows in the log
 signoff: build
+	@echo "signoff/pending:"
+	@sed 's/^/    /' signoff/pending
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
