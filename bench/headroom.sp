@@ -16,7 +16,7 @@ Vin1    in1_src 0 dc {agnd + cm} ac 1 sin({agnd + cm} {a_in} {f_in})
 .control
 set num_threads=1
 save v(vdd) v(out) v(in1_src) v(xdut.xfilter.z) v(xdut.xfilter.w)
-+ v(xdut.xfilter.xcore.xgm.tail1) v(xdut.xfilter.xcore.xgm.tail2)
++ v(xdut.xfilter.xcore.xgm.tail1) v(xdut.xfilter.xcore.xgm.tail2) v(xdut.xfilter.xcore.xgm.tail3)
 + v(xdut.xfilter.xcore.xgm.side_a) v(xdut.xfilter.xcore.xgm.side_b)
 + v(xdut.xfilter.xcore.xdda.tail_zn) v(xdut.xfilter.xcore.xdda.tail_pw)
 + v(xdut.xfilter.xcore.xdda.stage1) v(xdut.xfilter.xcore.xdda.mirror)
@@ -51,20 +51,23 @@ foreach case 1 2 3 4
   linearize
   let gm_tail1      = v(xdut.xfilter.xcore.xgm.tail1)
   let gm_tail2      = v(xdut.xfilter.xcore.xgm.tail2)
+  let gm_tail3      = v(xdut.xfilter.xcore.xgm.tail3)
   let dda_tail_zn   = v(xdut.xfilter.xcore.xdda.tail_zn)
   let dda_tail_pw   = v(xdut.xfilter.xcore.xdda.tail_pw)
   let gm_a1         = v(xdut.xfilter.xcore.xgm.side_a) - gm_tail1
   let gm_a2         = v(xdut.xfilter.xcore.xgm.side_a) - gm_tail2
   let gm_b1         = v(xdut.xfilter.xcore.xgm.side_b) - gm_tail1
   let gm_b2         = v(xdut.xfilter.xcore.xgm.side_b) - gm_tail2
+  let gm_a3         = v(xdut.xfilter.xcore.xgm.side_a) - gm_tail3
+  let gm_b3         = v(xdut.xfilter.xcore.xgm.side_b) - gm_tail3
   let dda_z         = v(xdut.xfilter.xcore.xdda.stage1) - dda_tail_zn
   let dda_n         = v(xdut.xfilter.xcore.xdda.mirror) - dda_tail_zn
   let dda_p         = v(xdut.xfilter.xcore.xdda.stage1) - dda_tail_pw
   let dda_w         = v(xdut.xfilter.xcore.xdda.mirror) - dda_tail_pw
   let gm_source_a   = v(vdd) - v(xdut.xfilter.z)
   let dda_drive     = v(vdd) - v(xdut.xfilter.w)
-  wrdata headroom_{$case}.dat out gm_tail1 gm_tail2 dda_tail_zn dda_tail_pw
-  + gm_a1 gm_a2 gm_b1 gm_b2 dda_z dda_n dda_p dda_w gm_source_a dda_drive
+  wrdata headroom_{$case}.dat out gm_tail1 gm_tail2 gm_tail3 dda_tail_zn dda_tail_pw
+  + gm_a1 gm_a2 gm_a3 gm_b1 gm_b2 gm_b3 dda_z dda_n dda_p dda_w gm_source_a dda_drive
 end
 .endc
 .end

@@ -46,8 +46,9 @@ def thd(folder):
 
 # wrdata columns of the headroom deck, after time and out
 HEADROOM_COLUMNS = {
-    "tail": ["gm_tail1", "gm_tail2", "dda_tail_zn", "dda_tail_pw"],
-    "pair": ["gm_a1", "gm_a2", "gm_b1", "gm_b2", "dda_z", "dda_n", "dda_p", "dda_w"],
+    "tail": ["gm_tail1", "gm_tail2", "gm_tail3", "dda_tail_zn", "dda_tail_pw"],
+    "pair": ["gm_a1", "gm_a2", "gm_a3", "gm_b1", "gm_b2", "gm_b3",
+             "dda_z", "dda_n", "dda_p", "dda_w"],
     "mirror": ["gm_source_a"],
     "drive": ["dda_drive"],
 }
