@@ -25,6 +25,12 @@ BASE_UNITS = 18
 DDA_UNITS = 14
 BITS = 6
 
+# currents in uA, from the 10 uA master
+MASTER_UA = 10
+REFERENCE_UA = MASTER_UA * MIRROR_UNITS / MASTER_UNITS
+UNIT_UA = REFERENCE_UA / REFERENCE_UNITS
+UNIT_NOTE = f"unit, {UNIT_UA:.2f} uA, sigma about 0.4%"
+
 
 def device(name, drain, gate, source, bulk, model, size, reason):
     nodes = f"{drain:<8} {gate:<8} {source:<8} {bulk:<5}"
@@ -56,17 +62,17 @@ def netlist():
 
     lines += title("Master diode, mirror and PMOS reference")
     lines += [device(f"Xmaster_{index}", "ibias", "ibias", "vss", "vss",
-                     "sg13_lv_nmos", UNIT_NMOS, "master diode, 5 uA a unit")
+                     "sg13_lv_nmos", UNIT_NMOS, f"master diode, {MASTER_UA / MASTER_UNITS:g} uA a unit")
               for index in range(1, MASTER_UNITS + 1)]
     lines += [device(f"Xmirror_{index}", "pbias", "ibias", "vss", "vss",
-                     "sg13_lv_nmos", UNIT_NMOS, "3:2 mirror, 15 uA reference")
+                     "sg13_lv_nmos", UNIT_NMOS,
+                     f"{MIRROR_UNITS}:{MASTER_UNITS} mirror, {REFERENCE_UA:g} uA reference")
               for index in range(1, MIRROR_UNITS + 1)]
     lines += units("reference", REFERENCE_UNITS, "pbias", "pbias",
-                   "reference diode, 21 units of 0.71 uA")
+                   f"reference diode, {REFERENCE_UNITS} units of {UNIT_UA:.2f} uA")
 
     lines += title(f"Base leg, {BASE_UNITS} units, always on")
-    lines += units("base", BASE_UNITS, "ib_gm", "pbias",
-                   "unit, 0.71 uA, sigma about 0.4%")
+    lines += units("base", BASE_UNITS, "ib_gm", "pbias", UNIT_NOTE)
 
     lines += title("Binary legs")
     lines += [
@@ -84,10 +90,11 @@ def netlist():
                             "w=1u    l=0.13u", "passes pbias, no DC current"))
         lines.append(device(f"Xoff_{bit}", gate, pin, "vdd", "vdd", "sg13_lv_pmos",
                             "w=0.5u  l=0.13u", "turns the leg off, no DC current"))
-        lines += units(f"bit{bit}", count, "ib_gm", gate, "unit, 0.71 uA, sigma about 0.4%")
+        lines += units(f"bit{bit}", count, "ib_gm", gate, UNIT_NOTE)
 
     lines += title(f"dda bias output, {DDA_UNITS} units")
-    lines += units("dda", DDA_UNITS, "ib_dda", "pbias", "unit, 14 x 0.71 uA = 10 uA")
+    lines += units("dda", DDA_UNITS, "ib_dda", "pbias",
+                   f"unit, {DDA_UNITS} x {UNIT_UA:.2f} uA = {DDA_UNITS * UNIT_UA:.0f} uA")
 
     lines += title("Weak pin bias")
     lines.append("* tune0 to tune4 sink and tune5 sources about 0.2 uA, so open pins give code 32.")
