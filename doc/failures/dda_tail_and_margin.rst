@@ -5,7 +5,7 @@ dda tail headroom at slow and phase margin
 Symptom
 =======
 
-The headroom bench at the slow corner gave tail_vds_mv = 143.5 against the
+On the schematic, the headroom bench at the slow corner gave tail_vds_mv = 143.5 against the
 specification's 150 mV, on the (z, n) tail of the dda. Doubling that pair's
 width cured it, but then the loop bench gave a phase margin of 52.5 degrees
 at the fast corner and 55.3 degrees at tt.

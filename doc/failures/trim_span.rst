@@ -22,4 +22,5 @@ Fix
 
 The base leg was cut from 21 to 18 units, so I_B spans 4.5:1. The largest
 step between codes rose to 2.67% at rc_fast_cold, under the specification's 3%,
-and the trimmed codes run from 7 at rc_fast_cold to 45 at rc_slow_hot.
+and the trimmed codes run from 7 at rc_fast_cold to 45 at rc_slow_hot (sign-off
+run of the schematic, 2026-12-24).
