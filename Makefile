@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps build filter unit signoff test clean
+.PHONY: all deps build layout filter unit signoff test clean
 
 all: build
 
@@ -17,11 +17,23 @@ deps:
 	@command -v signoff >/dev/null || { echo "signoff is not installed"; exit 1; }
 
 # The DAC netlist is generated; signoff compares the committed copy with this one
-build: deps build/netlist/bias_dac.spice
+build: deps build/netlist/bias_dac.spice layout
 
 build/netlist/bias_dac.spice: scripts/gen_bias_dac.py
 	@mkdir -p $(dir $@)
 	$(PYTHON) scripts/gen_bias_dac.py $@
+
+#-------------------------------------------------------------------------------
+# Layouts from the kit's PCells, one script per drawn block
+#-------------------------------------------------------------------------------
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LAYOUTS      := $(patsubst scripts/layout_%.py,build/gds/%.gds,$(wildcard scripts/layout_*.py))
+
+layout: $(LAYOUTS)
+
+build/gds/%.gds: scripts/layout_%.py
+	@mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON) scripts/layout_$*.py $@
 
 #-------------------------------------------------------------------------------
 # Trim at typical, unit tests, sign-off
