@@ -19,7 +19,7 @@ save v(vdd) v(out) v(in1_src) v(xdut.xfilter.z) v(xdut.xfilter.w)
 + v(xdut.xfilter.xcore.xgm.tail1) v(xdut.xfilter.xcore.xgm.tail2) v(xdut.xfilter.xcore.xgm.tail3)
 + v(xdut.xfilter.xcore.xgm.side_a) v(xdut.xfilter.xcore.xgm.side_b)
 + v(xdut.xfilter.xcore.xdda.tail_zn) v(xdut.xfilter.xcore.xdda.tail_pw)
-+ v(xdut.xfilter.xcore.xdda.stage1) v(xdut.xfilter.xcore.xdda.mirror)
++ v(xdut.xfilter.xcore.xdda.stage1) v(xdut.xfilter.xcore.xdda.mirror) v(xdut.xfilter.xcore.xdda.sink_mid)
 
 ac lin 10 1Meg 10Meg
 let gain_1m  = mag(v(out)[0] / v(in1_src)[0])
@@ -66,8 +66,11 @@ foreach case 1 2 3 4
   let dda_w         = v(xdut.xfilter.xcore.xdda.mirror) - dda_tail_pw
   let gm_source_a   = v(vdd) - v(xdut.xfilter.z)
   let dda_drive     = v(vdd) - v(xdut.xfilter.w)
+  let dda_sink      = v(xdut.xfilter.xcore.xdda.sink_mid)
+  let dda_sink_casc = v(xdut.xfilter.w) - dda_sink
   wrdata headroom_{$case}.dat out gm_tail1 gm_tail2 gm_tail3 dda_tail_zn dda_tail_pw
-  + gm_a1 gm_a2 gm_a3 gm_b1 gm_b2 gm_b3 dda_z dda_n dda_p dda_w gm_source_a dda_drive
+  + gm_a1 gm_a2 gm_a3 gm_b1 gm_b2 gm_b3 dda_z dda_n dda_p dda_w gm_source_a
+  + dda_drive dda_sink dda_sink_casc
 end
 .endc
 .end

@@ -51,6 +51,8 @@ HEADROOM_COLUMNS = {
              "dda_z", "dda_n", "dda_p", "dda_w"],
     "mirror": ["gm_source_a"],
     "drive": ["dda_drive"],
+    "sink": ["dda_sink"],
+    "cascode": ["dda_sink_casc"],
 }
 HEADROOM_CASES = 4
 
@@ -73,6 +75,8 @@ def headroom(folder):
         "pair_vds_mv": 1e3 * least["pair"],
         "mirror_vsd_mv": 1e3 * least["mirror"],
         "drive_vsd_mv": 1e3 * least["drive"],
+        "sink_vds_mv": 1e3 * least["sink"],
+        "sink_casc_vds_mv": 1e3 * least["cascode"],
         "out_mvpp": 1e3 * swing,
     }
 

@@ -15,11 +15,11 @@ Xbank   out z in2 in3 range_low vdd vss                             range_bank
 * R1 and R2
 *-------------------------------------------------------------------------------
 * R2 is four R1 units in series, so R2/R1 tracks and Q depends on R1 C1 alone
-XR1     out  w    vss rppd w=2u l=32.1u b=0    $ 4.2 kOhm, RC part of Q at 0.63 for the lag
-XR2a    out  r2a  vss rppd w=2u l=32.1u b=0    $ R2 = 16.7 kOhm, R2/(R1+R2) = 0.8
-XR2b    r2a  r2b  vss rppd w=2u l=32.1u b=0
-XR2c    r2b  r2c  vss rppd w=2u l=32.1u b=0
-XR2d    r2c  in3  vss rppd w=2u l=32.1u b=0
+XR1     out  w    vss rppd w=2u l=31.45u b=0    $ 4.1 kOhm, RC part of Q at 0.62 for the lag
+XR2a    out  r2a  vss rppd w=2u l=31.45u b=0    $ R2 = 16.4 kOhm, R2/(R1+R2) = 0.8
+XR2b    r2a  r2b  vss rppd w=2u l=31.45u b=0
+XR2c    r2b  r2c  vss rppd w=2u l=31.45u b=0
+XR2d    r2c  in3  vss rppd w=2u l=31.45u b=0
 
 *-------------------------------------------------------------------------------
 * Estimated wire loads

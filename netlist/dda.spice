@@ -7,13 +7,16 @@
 *-------------------------------------------------------------------------------
 * Bias
 *-------------------------------------------------------------------------------
-Xbias_shift  ib         bias       vss        rppd           w=0.5u     l=40u    b=0             $ RC filter on the bias line
+* The rppd carries the 10 uA bias and lifts the sink cascode gates about
+* 0.2 V above the stacked diodes. Its drop follows the rppd corner, so the
+* headroom bench records the sink and cascode Vds at every corner.
+Xbias_shift  ib         bias       vss        rppd           w=0.5u     l=40u    b=0             $ level shift, about 0.2 V
 Xbias_casc   bias       ib         bias_mid   vss    sg13_lv_nmos   w=10u    l=0.5u   ng=2       $ stacked diode, 10 uA, long composite L
 Xbias_diode  bias_mid   bias       vss        vss    sg13_lv_nmos   w=10u    l=1u     ng=2       $ stacked diode, 10 uA
 
-Xtail_zn_1   tail_zn    bias       vss        vss    sg13_lv_nmos   w=10u    l=1u     ng=2       $ about 3 x ib per tail, L for output resistance
+Xtail_zn_1   tail_zn    bias       vss        vss    sg13_lv_nmos   w=10u    l=1u     ng=2       $ 23 uA per tail, L for output resistance
 Xtail_zn_2   tail_zn    bias       vss        vss    sg13_lv_nmos   w=10u    l=1u     ng=2
-Xtail_pw_1   tail_pw    bias       vss        vss    sg13_lv_nmos   w=10u    l=1u     ng=2       $ about 3 x ib per tail
+Xtail_pw_1   tail_pw    bias       vss        vss    sg13_lv_nmos   w=10u    l=1u     ng=2       $ 23 uA per tail
 Xtail_pw_2   tail_pw    bias       vss        vss    sg13_lv_nmos   w=10u    l=1u     ng=2
 
 *-------------------------------------------------------------------------------
@@ -47,20 +50,31 @@ Xload_2      stage1     mirror     vdd        vdd    sg13_lv_pmos   w=13u    l=0
 *-------------------------------------------------------------------------------
 * Second stage
 *-------------------------------------------------------------------------------
-Xdrive_1     w          stage1     vdd        vdd    sg13_lv_pmos   w=13u    l=0.25u  ng=4       $ second stage, 7 x the mirror width
-Xdrive_2     w          stage1     vdd        vdd    sg13_lv_pmos   w=13u    l=0.25u  ng=4
-Xdrive_3     w          stage1     vdd        vdd    sg13_lv_pmos   w=13u    l=0.25u  ng=4
-Xdrive_4     w          stage1     vdd        vdd    sg13_lv_pmos   w=13u    l=0.25u  ng=4
-Xdrive_5     w          stage1     vdd        vdd    sg13_lv_pmos   w=13u    l=0.25u  ng=4
-Xdrive_6     w          stage1     vdd        vdd    sg13_lv_pmos   w=13u    l=0.25u  ng=4
-Xdrive_7     w          stage1     vdd        vdd    sg13_lv_pmos   w=13u    l=0.25u  ng=4
-Xdrive_8     w          stage1     vdd        vdd    sg13_lv_pmos   w=13u    l=0.25u  ng=4
-Xdrive_9     w          stage1     vdd        vdd    sg13_lv_pmos   w=13u    l=0.25u  ng=4
-Xdrive_10    w          stage1     vdd        vdd    sg13_lv_pmos   w=13u    l=0.25u  ng=4
-Xdrive_11    w          stage1     vdd        vdd    sg13_lv_pmos   w=13u    l=0.25u  ng=4
-Xdrive_12    w          stage1     vdd        vdd    sg13_lv_pmos   w=13u    l=0.25u  ng=4
-Xdrive_13    w          stage1     vdd        vdd    sg13_lv_pmos   w=13u    l=0.25u  ng=4
-Xdrive_14    w          stage1     vdd        vdd    sg13_lv_pmos   w=13u    l=0.25u  ng=4
+* The 15-unit sink sets about 150 uA. The drive devices match the mirror
+* only in Vsg, so the sink current decides the stage1 level.
+Xdrive_1     w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0.15u  ng=2       $ short and narrow, the stage1 gate area sets the second pole
+Xdrive_2     w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0.15u  ng=2
+Xdrive_3     w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0.15u  ng=2
+Xdrive_4     w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0.15u  ng=2
+Xdrive_5     w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0.15u  ng=2
+Xdrive_6     w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0.15u  ng=2
+Xdrive_7     w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0.15u  ng=2
+Xdrive_8     w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0.15u  ng=2
+Xdrive_9     w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0.15u  ng=2
+Xdrive_10    w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0.15u  ng=2
+Xdrive_11    w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0.15u  ng=2
+Xdrive_12    w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0.15u  ng=2
+Xdrive_13    w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0.15u  ng=2
+Xdrive_14    w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0.15u  ng=2
+Xdrive_15    w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0.15u  ng=2
+Xdrive_16    w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0.15u  ng=2
+Xdrive_17    w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0.15u  ng=2
+Xdrive_18    w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0.15u  ng=2
+Xdrive_19    w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0.15u  ng=2
+Xdrive_20    w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0.15u  ng=2
+Xdrive_21    w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0.15u  ng=2
+Xdrive_22    w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0.15u  ng=2
+Xdrive_23    w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0.15u  ng=2
 
 Xsink_casc_1 w          ib         sink_mid   vss    sg13_lv_nmos   w=10u    l=0.5u   ng=2       $ cascode, 15 x ib
 Xsink_casc_2 w          ib         sink_mid   vss    sg13_lv_nmos   w=10u    l=0.5u   ng=2
