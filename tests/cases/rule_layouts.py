@@ -86,6 +86,11 @@ CASES = [
     dict(name="lu_tie_ring_19", expect={}, shapes=nplus(-1, -1, 1, 1) + tie_ring(19)),
     dict(name="lu_tie_ring_21", expect={"LU.b": 1}, shapes=nplus(-1, -1, 1, 1) + tie_ring(21)),
 
+    # shapes in a placed cell
+    dict(name="hier_lu_tie_19", expect={}, shapes=nplus(0, 0, 1, 1), child=tie(0, 0, 1, 1), at=[(19, 0)]),
+    dict(name="hier_m1_gap_021", expect={"M1.e": 1}, shapes=[box("Metal1", 0, 0, 0.5, 5)],
+         child=[box("Metal1", 0, 0, 0.25, 5)], at=[(0.71, 0)]),
+
     # Metal1, wider than 0.3 um over a run above 1 um
     dict(name="m1_gap_021", expect={"M1.e": 1}, shapes=pair("Metal1", 0.5, 0.21, 5)),
     dict(name="m1_gap_023", expect={}, shapes=pair("Metal1", 0.5, 0.23, 5)),
@@ -132,17 +137,26 @@ CASES = [
 ]
 
 
+def insert(layout, cell, shapes):
+    for layer, geometry in shapes:
+        number = LAYERS[layer] if isinstance(layer, str) else layer
+        target = cell.shapes(layout.layer(*number))
+        if isinstance(geometry[0], tuple):
+            target.insert(db.DPolygon([db.DPoint(x, y) for x, y in geometry]))
+        else:
+            target.insert(db.DBox(*geometry))
+
+
 def write(case, folder):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(case["name"])
-    for layer, geometry in case["shapes"]:
-        number = LAYERS[layer] if isinstance(layer, str) else layer
-        shapes = top.shapes(layout.layer(*number))
-        if isinstance(geometry[0], tuple):
-            shapes.insert(db.DPolygon([db.DPoint(x, y) for x, y in geometry]))
-        else:
-            shapes.insert(db.DBox(*geometry))
+    insert(layout, top, case["shapes"])
+    if "child" in case:
+        child = layout.create_cell(case["name"] + "_child")
+        insert(layout, child, case["child"])
+        for x, y in case["at"]:
+            top.insert(db.DCellInstArray(child.cell_index(), db.DTrans(x, y)))
     path = folder / (case["name"] + ".gds")
     layout.write(str(path))
     return path
