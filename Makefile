@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps build layout filter unit signoff test clean
+.PHONY: all deps build layout rules filter unit signoff test clean
 
 all: build
 
@@ -35,6 +35,11 @@ build/gds/%.gds: scripts/layout_%.py
 	@mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON) scripts/layout_$*.py $@
 
+# Latch-up reach and wide-line spacing, measured by the project's own script
+rules: layout
+	@ls build/gds/*.gds >/dev/null 2>&1 || { echo "rules: no GDS in build/gds"; exit 1; }
+	$(PYTHON) scripts/check_rules.py build/gds/*.gds
+
 #-------------------------------------------------------------------------------
 # Trim at typical, unit tests, sign-off
 #-------------------------------------------------------------------------------
@@ -53,7 +58,7 @@ signoff: build
 	    signoff run $$config || exit 1; \
 	done
 
-test: unit signoff
+test: unit rules signoff
 
 clean:
 	rm -rf build
