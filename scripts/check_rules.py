@@ -42,8 +42,8 @@ WIDE_LINE_RULES = [
     ("TM2.bR", (134, 0), 5.0,   50.0, 5.00),
 ]
 
-# The disc's corners lie 1.5 nm beyond the reach at 256 sides, so a point is
-# flagged only when it is truly out of reach.
+# The reach is a disc drawn round the circle, its corners 1.5 nm out at 256
+# sides, so no point within 20 um is flagged.
 DISC_SIDES = 256
 
 
@@ -106,6 +106,8 @@ def check_latchup(layout, top):
     nplus = (activ - psd - flat_region(layout, top, NSD_BLOCK)) & substrate
     ties = activ & psd & substrate
 
+    # Every part of the N+ area is judged. The kit's deck passes a whole N+
+    # shape once any of it is in reach of its octagon-grown ties.
     far = out_of_reach(nplus, ties, LATCHUP_REACH, dbu)
     far.merge()
     count = far.count()
@@ -148,9 +150,9 @@ def check_wide_lines(layout, top, layer, width, run, space, exclude=None):
     if wide.is_empty():
         return 0, None
 
-    # Wide against wide, then wide against the rest. A check of the metal
-    # against its own wide part would be shielded by the coincident edges and
-    # miss every gap between two wide lines.
+    # Wide lines are checked against each other, then against the rest. The
+    # kit's deck checks all the metal against its own wide part, where the
+    # coincident edges shield every gap between two wide lines.
     limit = round(space / dbu)
     least_run = round(run / dbu) + 1
     pairs = wide.space_check(limit, False, db.Region.Euclidian, None, least_run, None)

@@ -102,6 +102,8 @@ CASES = [
     dict(name="m1_two_wide", expect={"M1.e": 1}, shapes=pair("Metal1", 0.5, 0.21, 5, neighbour=0.5)),
     dict(name="m1_notch", expect={"M1.e": 1}, shapes=
          [polygon("Metal1", (0, 0), (1.21, 0), (1.21, 5), (0.71, 5), (0.71, 1), (0.5, 1), (0.5, 5), (0, 5))]),
+    dict(name="m1_comb", expect={"M1.e": 1}, shapes=
+         [box("Metal1", 0, 0, 0.5, 5), box("Metal1", 0, -0.5, 1, 0), box("Metal1", 0.71, 0, 0.96, 5)]),
     dict(name="m1_diagonal", expect={"M1.e": 1}, shapes=
          [polygon("Metal1", (0, 0), (0.5, 0), (5.5, 5), (5.0, 5)),
           polygon("Metal1", (0.8, 0), (1.3, 0), (6.3, 5), (5.8, 5))]),
