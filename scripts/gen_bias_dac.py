@@ -37,10 +37,6 @@ def device(name, drain, gate, source, bulk, model, size, reason):
     return f"{name:<15} {nodes} {model:<13} {size:<20} $ {reason}"
 
 
-def wire(name, net, value):
-    return f"{name:<15} {net:<8} {'vss':<8} {value:<49} $ estimated wire load"
-
-
 def title(text):
     return ["", RULE, f"* {text}", RULE]
 
@@ -105,14 +101,6 @@ def netlist():
                             "sg13_lv_nmos", "w=0.15u l=10u", "pull-down, stacked for 0.2 uA"))
     lines.append(device("Xweak_5", "tune5", "pbias", "vdd", "vdd",
                         "sg13_lv_pmos", "w=0.5u  l=10u", "pull-up, about 0.2 uA"))
-
-    lines += title("Wire loads")
-    for net, value in [("ibias", "5f"), ("pbias", "20f"), ("ib_gm", "10f"), ("ib_dda", "5f")]:
-        lines.append(wire(f"Cw_{net}", net, value))
-    for bit in reversed(range(BITS)):
-        lines.append(wire(f"Cw_tune{bit}", f"tune{bit}", "5f"))
-    for bit in reversed(range(BITS)):
-        lines.append(wire(f"Cw_gate{bit}", f"gate{bit}", "5f"))
 
     lines += ["", ".ends bias_dac", ""]
     return "\n".join(lines)
