@@ -1,0 +1,368 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# layout_bias_dac.py  draws the bias DAC from the kit's PCells
+# ------------------------------------------------------------------------------
+"""Draw the bias DAC: python3 scripts/layout_bias_dac.py build/gds/bias_dac.gds
+
+The unit counts come from scripts/gen_bias_dac.py, so the layout and the
+netlist follow one table. doc/layout_bias_dac.png is written beside the GDS.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+from gen_bias_dac import (BASE_UNITS, BITS, DDA_UNITS, MASTER_UNITS,  # noqa: E402
+                          MIRROR_UNITS, REFERENCE_UNITS)
+
+KLAYOUT = Path(os.environ.get("KLAYOUT_PATH")
+               or Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout")
+sys.path += [str(KLAYOUT / "python"), str(KLAYOUT / "python/pycell4klayout-api/source/python")]
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+PNG = ROOT / "doc" / "layout_bias_dac.png"
+
+# ------------------------------------------------------------------------------
+# Layers and wiring rules, um
+# ------------------------------------------------------------------------------
+LAYERS = {
+    "Activ":   (1, 0),
+    "GatPoly": (5, 0),
+    "Cont":    (6, 0),
+    "Metal1":  (8, 0),
+    "Via1":    (19, 0),
+    "Metal2":  (10, 0),
+    "Metal2.pin": (10, 2),
+    "Via2":    (29, 0),
+    "Metal3":  (30, 0),
+    "Metal3.pin": (30, 2),
+    "NWell":   (31, 0),
+}
+
+STUB     = 0.20     # Metal1 stub width
+VIA      = 0.19     # Via1 and Via2 edge
+PAD      = 0.29     # metal around a via
+TRACK    = 0.55     # Metal2 track pitch in a channel
+COLUMN   = 0.80     # Metal3 collector pitch
+RAIL_GAP = 0.70     # Activ top to tap Activ
+CLEAR    = 0.50     # tap Activ to the next row's lowest metal
+BUS      = 1.00     # supply bus width
+
+UNIT = {"w": "2u", "l": "10u", "ng": "1"}
+SWITCH_N = {"w": "1u", "l": "0.13u", "ng": "1"}
+SWITCH_P = {"w": "0.5u", "l": "0.13u", "ng": "1"}
+WEAK_N = {"w": "0.15u", "l": "10u", "ng": "1"}
+WEAK_P = {"w": "0.5u", "l": "10u", "ng": "1"}
+
+# ------------------------------------------------------------------------------
+# Leg table
+# ------------------------------------------------------------------------------
+# leg: (units, drain, gate)
+LEGS = {
+    "reference": (REFERENCE_UNITS, "pbias", "pbias"),
+    "base":      (BASE_UNITS, "ib_gm", "pbias"),
+    "dda":       (DDA_UNITS, "ib_dda", "pbias"),
+    **{f"bit{bit}": (1 << bit, "ib_gm", f"gate{bit}") for bit in range(BITS)},
+}
+
+PORTS = ["ibias"] + [f"tune{bit}" for bit in reversed(range(BITS))] + ["ib_gm", "ib_dda"]
+COLLECTED = PORTS + ["pbias"] + [f"gate{bit}" for bit in reversed(range(BITS))]
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell("bias_dac")
+        self.layer = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
+        self.devices = {}
+        self.tracks = {}
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.layer[layer]).insert(
+            db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+    def label(self, layer, text, x, y, x1, y1, x2, y2):
+        self.box(layer, x1, y1, x2, y2)
+        self.top.shapes(self.layer[layer]).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+
+    def via(self, cut, lower, upper, x, y):
+        half = VIA / 2
+        self.box(cut, x - half, y - half, x + half, y + half)
+        for layer in (lower, upper):
+            self.box(layer, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+
+    def pcell(self, kind, params):
+        key = (kind, tuple(sorted(params.items())))
+        if key not in self.devices:
+            cell = self.layout.create_cell(kind, "SG13_dev", params)
+            self.devices[key] = (cell, self.geometry(cell))
+        return self.devices[key]
+
+    def geometry(self, cell):
+        def region(name):
+            return db.Region(cell.begin_shapes_rec(self.layer[name])).merged()
+        metal = sorted(region("Metal1").each(), key=lambda polygon: polygon.bbox().left)
+        activ = region("Activ").bbox()
+        poly = region("GatPoly").bbox()
+        to_um = self.layout.dbu
+        return {
+            "activ": [value * to_um for value in (activ.left, activ.bottom, activ.right, activ.top)],
+            "poly": [value * to_um for value in (poly.left, poly.bottom, poly.right, poly.top)],
+            "source": metal[0].bbox().center().x * to_um,
+            "drain": metal[-1].bbox().center().x * to_um,
+            "strip": [metal[0].bbox().bottom * to_um, metal[0].bbox().top * to_um],
+        }
+
+    def place(self, cell, x, y, rotate=False):
+        trans = db.Trans(1 if rotate else 0, False, nm(x), nm(y))
+        self.top.insert(db.CellInstArray(cell.cell_index(), trans))
+
+
+# ------------------------------------------------------------------------------
+# Gate contacts
+# ------------------------------------------------------------------------------
+# A long gate is contacted on a tab below its middle. A short gate gets an
+# L-shaped poly run to a pad left of the source strip, because a Metal1 stub
+# beside the gate would break the Metal1 space to the source and drain strips.
+def gate_contact(drawing, geometry, x, y):
+    left, bottom, right, _ = geometry["poly"]
+    tab_bottom = bottom - 0.50
+    if right - left >= 1.0:
+        centre = (left + right) / 2
+        drawing.box("GatPoly", x + centre - 0.15, y + tab_bottom, x + centre + 0.15, y + bottom + 0.05)
+    else:
+        centre = geometry["activ"][0] - 0.55
+        drawing.box("GatPoly", x + left, y + tab_bottom, x + right, y + bottom + 0.05)
+        drawing.box("GatPoly", x + centre - 0.15, y + tab_bottom, x + right, y + tab_bottom + 0.30)
+    contact_y = tab_bottom + 0.15
+    drawing.box("Cont", x + centre - 0.08, y + contact_y - 0.08, x + centre + 0.08, y + contact_y + 0.08)
+    drawing.box("Metal1", x + centre - 0.13, y + contact_y - 0.13, x + centre + 0.13, y + contact_y + 0.13)
+    return centre, contact_y - 0.13
+
+
+def gate_pad_bottom(geometry):
+    return geometry["poly"][1] - 0.50 + 0.15 - 0.13
+
+
+# ------------------------------------------------------------------------------
+# One row: channel, devices, tap rail
+# ------------------------------------------------------------------------------
+# items: (kind, params, x, drain, gate, source); a device whose three nets are
+# the rail's is a dummy and is tied at its strips. The row's Metal2 tracks
+# hold one net each and run right to the Metal3 collectors.
+def draw_row(drawing, items, y, rail_net, tap_kind, x_left, x_right):
+    cells = [(drawing.pcell(kind, params), x, nets) for kind, params, x, *nets in items]
+    down = []
+    for (_, geometry), x, (drain, gate, source) in cells:
+        for net in (drain, gate, source):
+            if net != rail_net and net not in down:
+                down.append(net)
+    down.sort(key=(COLLECTED + down).index)
+
+    track_y = {net: y + 0.30 + index * TRACK for index, net in enumerate(reversed(down))}
+    channel_top = (max(track_y.values()) + PAD / 2 + 0.40) if down else y
+    device_y = channel_top - min(gate_pad_bottom(geometry) for (_, geometry), _, _ in cells)
+    activ_top = max(geometry["activ"][3] for (_, geometry), _, _ in cells)
+    tap_y = device_y + activ_top + RAIL_GAP
+
+    reach = {}
+    for (cell, geometry), x, (drain, gate, source) in cells:
+        drawing.place(cell, x, device_y)
+        gate_x, pad_bottom = gate_contact(drawing, geometry, x, device_y)
+        strip_bottom, strip_top = geometry["strip"]
+        pins = [(source, x + geometry["source"]), (drain, x + geometry["drain"])]
+        for net, pin_x in pins:
+            if net == rail_net:
+                drawing.box("Metal1", pin_x - STUB / 2, device_y + strip_top - 0.05,
+                            pin_x + STUB / 2, tap_y + 0.20)
+            else:
+                drawing.box("Metal1", pin_x - STUB / 2, device_y + strip_bottom + 0.05,
+                            pin_x + STUB / 2, track_y[net] - PAD / 2)
+                drawing.via("Via1", "Metal1", "Metal2", pin_x, track_y[net])
+                reach.setdefault(net, []).append(pin_x)
+        if gate == rail_net:
+            drain_x = x + geometry["drain"]
+            drawing.box("Metal1", x + gate_x - 0.13, device_y + pad_bottom,
+                        drain_x + STUB / 2, device_y + pad_bottom + 0.26)
+            drawing.box("Metal1", drain_x - STUB / 2, device_y + pad_bottom,
+                        drain_x + STUB / 2, device_y + strip_bottom + 0.05)
+        else:
+            drawing.box("Metal1", x + gate_x - STUB / 2, device_y + pad_bottom + 0.05,
+                        x + gate_x + STUB / 2, track_y[gate] - PAD / 2)
+            drawing.via("Via1", "Metal1", "Metal2", x + gate_x, track_y[gate])
+            reach.setdefault(gate, []).append(x + gate_x)
+
+    # a net of this row alone (a stacked pair's middle) needs no collector
+    for net in down:
+        end = collector_x(x_right, net) if net in COLLECTED else max(reach[net])
+        drawing.box("Metal2", min(reach[net]) - PAD / 2, track_y[net] - PAD / 2,
+                    end + PAD / 2, track_y[net] + PAD / 2)
+        if net in COLLECTED:
+            drawing.tracks.setdefault(net, []).append(track_y[net])
+
+    length = round(x_right - x_left + 1.0, 1)
+    tap, _ = drawing.pcell(tap_kind, {"w": "1u", "l": f"{length}u"})
+    drawing.place(tap, x_left - 0.5 + length, tap_y, rotate=True)
+    drawing.box("Metal1", x_left - 2.0 - BUS, tap_y + 0.10, x_left - 0.5 + length, tap_y + 0.90)
+    bus_x = x_left - 2.0 - BUS / 2
+    for offset in (-0.25, 0.25):
+        drawing.via("Via1", "Metal1", "Metal2", bus_x + offset, tap_y + 0.50)
+    return tap_y + 1.0 + CLEAR, tap_y
+
+
+def collector_x(x_right, net):
+    return x_right + 2.0 + COLUMN * COLLECTED.index(net)
+
+
+# ------------------------------------------------------------------------------
+# Placement of the PMOS array
+# ------------------------------------------------------------------------------
+def spread(counts):
+    """Interleave labels so that each label's members are spaced evenly."""
+    total = sum(counts.values())
+    slots = [((index + 0.5) / count * total, order, label)
+             for order, (label, count) in enumerate(counts.items()) for index in range(count)]
+    return [label for _, _, label in sorted(slots)]
+
+
+def centroid_grid():
+    """Leg of every unit in an odd square, point-symmetric about the centre.
+
+    The smallest odd leg takes the centre cell. Each other odd leg puts its
+    spare unit next to the centre, opposite a dummy.
+    """
+    odd = sorted((leg for leg, (units, _, _) in LEGS.items() if units % 2), key=lambda leg: LEGS[leg][0])
+    pairs = {leg: units // 2 for leg, (units, _, _) in LEGS.items()}
+    needed = 1 + 2 * max(len(odd) - 1, 0) + 2 * sum(pairs.values())
+    side = 1
+    while side * side < needed:
+        side += 2
+    centre = side // 2
+    half = [(row, column) for row in range(side) for column in range(side)
+            if (row, column) > (centre, centre)]
+    half.sort(key=lambda cell: ((cell[0] - centre) ** 2 + (cell[1] - centre) ** 2,
+                                math.atan2(cell[0] - centre, cell[1] - centre)))
+
+    grid = {(centre, centre): odd[0] if odd else "dummy"}
+    sequence = [(leg, "dummy") for leg in odd[1:]]
+    sequence += [(leg, leg) for leg in spread({leg: count for leg, count in pairs.items() if count})]
+    sequence += [("dummy", "dummy")] * (len(half) - len(sequence))
+    for (row, column), (first, second) in zip(half, sequence):
+        grid[(row, column)] = first
+        grid[(2 * centre - row, 2 * centre - column)] = second
+    return side, grid
+
+
+# ------------------------------------------------------------------------------
+# Block
+# ------------------------------------------------------------------------------
+def build(drawing):
+    side, grid = centroid_grid()
+    unit_cell, unit = drawing.pcell("pmos", UNIT)
+    pitch = unit["activ"][2] + 0.70
+    columns = side + 2
+    x_left = 0.0
+    x_right = x_left + columns * pitch
+
+    def unit_item(leg, x):
+        if leg == "dummy":
+            return ("pmos", UNIT, x, "vdd", "vdd", "vdd")
+        _, drain, gate = LEGS[leg]
+        return ("pmos", UNIT, x, drain, gate, "vdd")
+
+    # NMOS master and mirror, interdigitated between dummies, with the switches
+    y = 0.0
+    mirror_row = ["dummy"] + spread({"mirror": MIRROR_UNITS, "master": MASTER_UNITS}) + ["dummy"]
+    nets = {"mirror": ("pbias", "ibias", "vss"), "master": ("ibias", "ibias", "vss"),
+            "dummy": ("vss", "vss", "vss")}
+    items = [("nmos", UNIT, x_left + index * pitch, *nets[role]) for index, role in enumerate(mirror_row)]
+    switch_x = x_left + len(mirror_row) * pitch + 1.0
+    for bit in reversed(range(BITS)):
+        items.append(("nmos", SWITCH_N, switch_x, f"gate{bit}", f"tune{bit}", "pbias"))
+        switch_x += 2.2
+    y, _ = draw_row(drawing, items, y, "vss", "ptap1", x_left, x_right)
+
+    # weak pull-downs, stacked pairs
+    items = []
+    weak_x = x_left
+    for bit in range(BITS - 1):
+        items.append(("nmos", WEAK_N, weak_x, f"tune{bit}", "ibias", f"sink{bit}"))
+        items.append(("nmos", WEAK_N, weak_x + pitch, f"sink{bit}", "ibias", "vss"))
+        weak_x += 2 * pitch
+    y, vss_top = draw_row(drawing, items, y, "vss", "ptap1", x_left, x_right)
+
+    # NWell rows: switches, weak pull-up, then the unit array
+    well_bottom = y
+    y += 1.0
+    items = []
+    switch_x = x_left + 1.0
+    for bit in reversed(range(BITS)):
+        items.append(("pmos", SWITCH_P, switch_x, f"gate{bit}", f"tune{bit}", "vdd"))
+        switch_x += 2.2
+    items.append(("pmos", WEAK_P, switch_x + 0.5, "tune5", "pbias", "vdd"))
+    y, vdd_bottom = draw_row(drawing, items, y, "vdd", "ntap1", x_left, x_right)
+
+    rows = [["dummy"] * columns]
+    for row in range(side):
+        rows.append(["dummy"] + [grid[(row, column)] for column in range(side)] + ["dummy"])
+    rows.append(["dummy"] * columns)
+    for legs in rows:
+        items = [unit_item(leg, x_left + index * pitch) for index, leg in enumerate(legs)]
+        y, vdd_top = draw_row(drawing, items, y, "vdd", "ntap1", x_left, x_right)
+
+    well_top = y
+    drawing.box("NWell", x_left - 1.5, well_bottom, x_right + 1.0, well_top)
+
+    # supply buses and collectors
+    bus_left = x_left - 2.0 - BUS
+    drawing.box("Metal2", bus_left, 0.0, bus_left + BUS, vss_top + 1.0)
+    drawing.box("Metal2", bus_left, vdd_bottom, bus_left + BUS, vdd_top + 1.0)
+    drawing.label("Metal2.pin", "vss", bus_left + BUS / 2, vss_top + 0.5,
+                  bus_left, vss_top, bus_left + BUS, vss_top + 1.0)
+    drawing.label("Metal2.pin", "vdd", bus_left + BUS / 2, vdd_top + 0.5,
+                  bus_left, vdd_top, bus_left + BUS, vdd_top + 1.0)
+
+    for net, levels in drawing.tracks.items():
+        x = collector_x(x_right, net)
+        for level in levels:
+            drawing.via("Via2", "Metal2", "Metal3", x, level)
+        bottom, top = min(levels) - PAD / 2, max(levels) + PAD / 2
+        if net in PORTS:
+            top = max(top, bottom + 2.0)
+            drawing.label("Metal3.pin", net, x, top - 0.5, x - PAD / 2, top - 1.0, x + PAD / 2, top)
+        drawing.box("Metal3", x - PAD / 2, bottom, x + PAD / 2, top)
+    return drawing
+
+
+# ------------------------------------------------------------------------------
+# Picture
+# ------------------------------------------------------------------------------
+def picture(path, target):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(str(path), True)
+    properties = KLAYOUT / "tech" / "sg13g2.lyp"
+    if properties.exists():
+        view.load_layer_props(str(properties))
+    view.max_hier()
+    view.zoom_fit()
+    target.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(target), 900, 900)
+
+
+if __name__ == "__main__":
+    output = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "gds" / "bias_dac.gds"
+    output.parent.mkdir(parents=True, exist_ok=True)
+    drawing = build(Drawing())
+    drawing.layout.write(str(output))
+    picture(output, PNG)
