@@ -4,19 +4,21 @@
 # ------------------------------------------------------------------------------
 """Draw the bias DAC: python3 scripts/layout_bias_dac.py build/gds/bias_dac.gds
 
-The unit counts come from scripts/gen_bias_dac.py, so the layout and the
-netlist follow one table. doc/layout_bias_dac.png is written beside the GDS.
+Unit counts are read from the netlist that scripts/gen_bias_dac.py writes, so
+the layout follows the generator's table. The script also writes
+doc/layout_bias_dac.png.
 """
 
 import math
 import os
+import re
 import sys
+from collections import Counter
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
-from gen_bias_dac import (BASE_UNITS, BITS, DDA_UNITS, MASTER_UNITS,  # noqa: E402
-                          MIRROR_UNITS, REFERENCE_UNITS)
+from gen_bias_dac import BITS, netlist  # noqa: E402
 
 KLAYOUT = Path(os.environ.get("KLAYOUT_PATH")
                or Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout")
@@ -61,12 +63,15 @@ WEAK_P = {"w": "0.5u", "l": "10u", "ng": "1"}
 # ------------------------------------------------------------------------------
 # Leg table
 # ------------------------------------------------------------------------------
+# instances named X<group>_<index>, such as Xbit5_17
+UNITS = Counter(re.findall(r"^X([a-z]+[0-9]?)_[0-9]+\s", netlist(), re.MULTILINE))
+
 # leg: (units, drain, gate)
 LEGS = {
-    "reference": (REFERENCE_UNITS, "pbias", "pbias"),
-    "base":      (BASE_UNITS, "ib_gm", "pbias"),
-    "dda":       (DDA_UNITS, "ib_dda", "pbias"),
-    **{f"bit{bit}": (1 << bit, "ib_gm", f"gate{bit}") for bit in range(BITS)},
+    "reference": (UNITS["reference"], "pbias", "pbias"),
+    "base":      (UNITS["base"], "ib_gm", "pbias"),
+    "dda":       (UNITS["dda"], "ib_dda", "pbias"),
+    **{f"bit{bit}": (UNITS[f"bit{bit}"], "ib_gm", f"gate{bit}") for bit in range(BITS)},
 }
 
 PORTS = ["ibias"] + [f"tune{bit}" for bit in reversed(range(BITS))] + ["ib_gm", "ib_dda"]
@@ -134,24 +139,25 @@ class Drawing:
 # A long gate is contacted on a tab below its middle. A short gate gets an
 # L-shaped poly run to a pad left of the source strip, because a Metal1 stub
 # beside the gate would break the Metal1 space to the source and drain strips.
+def gate_pad(geometry):
+    """Centre of the gate contact, in device coordinates."""
+    left, bottom, right, _ = geometry["poly"]
+    long_gate = right - left >= 1.0
+    return (left + right) / 2 if long_gate else geometry["activ"][0] - 0.55, bottom - 0.35
+
+
 def gate_contact(drawing, geometry, x, y):
     left, bottom, right, _ = geometry["poly"]
-    tab_bottom = bottom - 0.50
-    if right - left >= 1.0:
-        centre = (left + right) / 2
+    centre, level = gate_pad(geometry)
+    tab_bottom = level - 0.15
+    if centre > left:
         drawing.box("GatPoly", x + centre - 0.15, y + tab_bottom, x + centre + 0.15, y + bottom + 0.05)
     else:
-        centre = geometry["activ"][0] - 0.55
         drawing.box("GatPoly", x + left, y + tab_bottom, x + right, y + bottom + 0.05)
         drawing.box("GatPoly", x + centre - 0.15, y + tab_bottom, x + right, y + tab_bottom + 0.30)
-    contact_y = tab_bottom + 0.15
-    drawing.box("Cont", x + centre - 0.08, y + contact_y - 0.08, x + centre + 0.08, y + contact_y + 0.08)
-    drawing.box("Metal1", x + centre - 0.13, y + contact_y - 0.13, x + centre + 0.13, y + contact_y + 0.13)
-    return centre, contact_y - 0.13
-
-
-def gate_pad_bottom(geometry):
-    return geometry["poly"][1] - 0.50 + 0.15 - 0.13
+    drawing.box("Cont", x + centre - 0.08, y + level - 0.08, x + centre + 0.08, y + level + 0.08)
+    drawing.box("Metal1", x + centre - 0.13, y + level - 0.13, x + centre + 0.13, y + level + 0.13)
+    return centre, level - 0.13
 
 
 # ------------------------------------------------------------------------------
@@ -171,7 +177,7 @@ def draw_row(drawing, items, y, rail_net, tap_kind, x_left, x_right):
 
     track_y = {net: y + 0.30 + index * TRACK for index, net in enumerate(reversed(down))}
     channel_top = (max(track_y.values()) + PAD / 2 + 0.40) if down else y
-    device_y = channel_top - min(gate_pad_bottom(geometry) for (_, geometry), _, _ in cells)
+    device_y = channel_top - min(gate_pad(geometry)[1] - 0.13 for (_, geometry), _, _ in cells)
     activ_top = max(geometry["activ"][3] for (_, geometry), _, _ in cells)
     tap_y = device_y + activ_top + RAIL_GAP
 
@@ -268,7 +274,7 @@ def centroid_grid():
 # ------------------------------------------------------------------------------
 def build(drawing):
     side, grid = centroid_grid()
-    unit_cell, unit = drawing.pcell("pmos", UNIT)
+    _, unit = drawing.pcell("pmos", UNIT)
     pitch = unit["activ"][2] + 0.70
     columns = side + 2
     x_left = 0.0
@@ -282,7 +288,7 @@ def build(drawing):
 
     # NMOS master and mirror, interdigitated between dummies, with the switches
     y = 0.0
-    mirror_row = ["dummy"] + spread({"mirror": MIRROR_UNITS, "master": MASTER_UNITS}) + ["dummy"]
+    mirror_row = ["dummy"] + spread({"mirror": UNITS["mirror"], "master": UNITS["master"]}) + ["dummy"]
     nets = {"mirror": ("pbias", "ibias", "vss"), "master": ("ibias", "ibias", "vss"),
             "dummy": ("vss", "vss", "vss")}
     items = [("nmos", UNIT, x_left + index * pitch, *nets[role]) for index, role in enumerate(mirror_row)]
