@@ -1,6 +1,6 @@
 * bias_dac.sp  bias DAC output current over the 64 codes
 *-------------------------------------------------------------------------------
-.param code=0 r_pin=1k
+.param r_pin=1k
 
 Xdac ibias tune5 tune4 tune3 tune2 tune1 tune0 ib_gm ib_dda vdd 0 bias_dac
 
