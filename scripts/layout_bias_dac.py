@@ -163,9 +163,10 @@ def gate_contact(drawing, geometry, x, y):
 # ------------------------------------------------------------------------------
 # One row: channel, devices, tap rail
 # ------------------------------------------------------------------------------
-# items: (kind, params, x, drain, gate, source); a device whose three nets are
-# the rail's is a dummy and is tied at its strips. The row's Metal2 tracks
-# hold one net each and run right to the Metal3 collectors.
+# items: (kind, params, x, drain, gate, source). A terminal on the rail's net
+# runs up to the rail, and a gate on it (a dummy's) is tied through the drain
+# strip. The row's Metal2 tracks hold one net each and run right to the Metal3
+# collectors.
 def draw_row(drawing, items, y, rail_net, tap_kind, x_left, x_right):
     cells = [(drawing.pcell(kind, params), x, nets) for kind, params, x, *nets in items]
     down = []
@@ -173,7 +174,7 @@ def draw_row(drawing, items, y, rail_net, tap_kind, x_left, x_right):
         for net in (drain, gate, source):
             if net != rail_net and net not in down:
                 down.append(net)
-    down.sort(key=(COLLECTED + down).index)
+    down.sort(key=lambda net: COLLECTED.index(net) if net in COLLECTED else len(COLLECTED))
 
     track_y = {net: y + 0.30 + index * TRACK for index, net in enumerate(reversed(down))}
     channel_top = (max(track_y.values()) + PAD / 2 + 0.40) if down else y
@@ -197,6 +198,7 @@ def draw_row(drawing, items, y, rail_net, tap_kind, x_left, x_right):
                 drawing.via("Via1", "Metal1", "Metal2", pin_x, track_y[net])
                 reach.setdefault(net, []).append(pin_x)
         if gate == rail_net:
+            assert drain == rail_net, "a gate on the rail needs its drain there too"
             drain_x = x + geometry["drain"]
             drawing.box("Metal1", x + gate_x - 0.13, device_y + pad_bottom,
                         drain_x + STUB / 2, device_y + pad_bottom + 0.26)
@@ -357,9 +359,7 @@ def picture(path, target):
     import klayout.lay as lay
     view = lay.LayoutView()
     view.load_layout(str(path), True)
-    properties = KLAYOUT / "tech" / "sg13g2.lyp"
-    if properties.exists():
-        view.load_layer_props(str(properties))
+    view.load_layer_props(str(KLAYOUT / "tech" / "sg13g2.lyp"))
     view.max_hier()
     view.zoom_fit()
     target.parent.mkdir(parents=True, exist_ok=True)
