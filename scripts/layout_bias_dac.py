@@ -53,6 +53,8 @@ COLUMN   = 0.80     # Metal3 collector pitch
 RAIL_GAP = 0.70     # Activ top to tap Activ
 CLEAR    = 0.50     # tap Activ to the next row's lowest metal
 BUS      = 1.00     # supply bus width
+UPPER_ALONG = 0.35  # gate contact along a long gate, upper row of a channel
+LOWER_ALONG = 0.65  # and lower row
 
 UNIT = {"w": "2u", "l": "10u", "ng": "1"}
 SWITCH_N = {"w": "1u", "l": "0.13u", "ng": "1"}
@@ -91,8 +93,13 @@ class Drawing:
         self.layer = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
         self.devices = {}
         self.tracks = {}
+        self.axis = None
+
+    def mirror(self, y):
+        return y if self.axis is None else 2 * self.axis - y
 
     def box(self, layer, x1, y1, x2, y2):
+        y1, y2 = self.mirror(y1), self.mirror(y2)
         self.top.shapes(self.layer[layer]).insert(
             db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
 
@@ -129,7 +136,10 @@ class Drawing:
         }
 
     def place(self, cell, x, y, rotate=False):
-        trans = db.Trans(1 if rotate else 0, False, nm(x), nm(y))
+        if self.axis is None:
+            trans = db.Trans(1 if rotate else 0, False, nm(x), nm(y))
+        else:
+            trans = db.Trans(db.Trans.M0, nm(x), nm(self.mirror(y)))
         self.top.insert(db.CellInstArray(cell.cell_index(), trans))
 
 
@@ -139,16 +149,16 @@ class Drawing:
 # A long gate is contacted on a tab below its middle. A short gate gets an
 # L-shaped poly run to a pad left of the source strip, because a Metal1 stub
 # beside the gate would break the Metal1 space to the source and drain strips.
-def gate_pad(geometry):
+def gate_pad(geometry, along):
     """Centre of the gate contact, in device coordinates."""
     left, bottom, right, _ = geometry["poly"]
     long_gate = right - left >= 1.0
-    return (left + right) / 2 if long_gate else geometry["activ"][0] - 0.55, bottom - 0.35
+    return left + along * (right - left) if long_gate else geometry["activ"][0] - 0.55, bottom - 0.35
 
 
-def gate_contact(drawing, geometry, x, y):
+def gate_contact(drawing, geometry, x, y, along):
     left, bottom, right, _ = geometry["poly"]
-    centre, level = gate_pad(geometry)
+    centre, level = gate_pad(geometry, along)
     tab_bottom = level - 0.15
     if centre > left:
         drawing.box("GatPoly", x + centre - 0.15, y + tab_bottom, x + centre + 0.15, y + bottom + 0.05)
@@ -161,34 +171,34 @@ def gate_contact(drawing, geometry, x, y):
 
 
 # ------------------------------------------------------------------------------
-# One row: channel, devices, tap rail
+# Rows and shared channels
 # ------------------------------------------------------------------------------
 # items: (kind, params, x, drain, gate, source). A terminal on the rail's net
-# runs up to the rail, and a gate on it (a dummy's) is tied through the drain
-# strip. The row's Metal2 tracks hold one net each and run right to the Metal3
-# collectors.
-def draw_row(drawing, items, y, rail_net, tap_kind, x_left, x_right):
-    cells = [(drawing.pcell(kind, params), x, nets) for kind, params, x, *nets in items]
-    down = []
-    for (_, geometry), x, (drain, gate, source) in cells:
-        for net in (drain, gate, source):
-            if net != rail_net and net not in down:
-                down.append(net)
-    down.sort(key=lambda net: COLLECTED.index(net) if net in COLLECTED else len(COLLECTED))
+# runs away from the channel to the rail, and a gate on it (a dummy's) is tied
+# through the drain strip. Every other terminal drops a Metal1 stub to its
+# net's Metal2 track in the channel.
+def row_extent(drawing, items, along):
+    """Channel top to Activ bottom, and Activ height, of a row."""
+    geometries = [drawing.pcell(kind, params)[1] for kind, params, *_ in items]
+    lift = -min(gate_pad(geometry, along)[1] - 0.13 for geometry in geometries)
+    return lift, max(geometry["activ"][3] for geometry in geometries)
 
-    track_y = {net: y + 0.30 + index * TRACK for index, net in enumerate(reversed(down))}
-    channel_top = (max(track_y.values()) + PAD / 2 + 0.40) if down else y
-    device_y = channel_top - min(gate_pad(geometry)[1] - 0.13 for (_, geometry), _, _ in cells)
-    activ_top = max(geometry["activ"][3] for (_, geometry), _, _ in cells)
+
+def draw_row(drawing, items, track_y, channel_top, rail_net, along, swap):
+    cells = [(drawing.pcell(kind, params), x, nets) for kind, params, x, *nets in items]
+    lift, activ_top = row_extent(drawing, items, along)
+    device_y = channel_top + lift
     tap_y = device_y + activ_top + RAIL_GAP
 
     reach = {}
     for (cell, geometry), x, (drain, gate, source) in cells:
         drawing.place(cell, x, device_y)
-        gate_x, pad_bottom = gate_contact(drawing, geometry, x, device_y)
+        gate_x, pad_bottom = gate_contact(drawing, geometry, x, device_y, along)
         strip_bottom, strip_top = geometry["strip"]
-        pins = [(source, x + geometry["source"]), (drain, x + geometry["drain"])]
-        for net, pin_x in pins:
+        strips = {"source": x + geometry["source"], "drain": x + geometry["drain"]}
+        if swap:
+            strips = {"source": strips["drain"], "drain": strips["source"]}
+        for net, pin_x in ((source, strips["source"]), (drain, strips["drain"])):
             if net == rail_net:
                 drawing.box("Metal1", pin_x - STUB / 2, device_y + strip_top - 0.05,
                             pin_x + STUB / 2, tap_y + 0.20)
@@ -199,9 +209,9 @@ def draw_row(drawing, items, y, rail_net, tap_kind, x_left, x_right):
                 reach.setdefault(net, []).append(pin_x)
         if gate == rail_net:
             assert drain == rail_net, "a gate on the rail needs its drain there too"
-            drain_x = x + geometry["drain"]
-            drawing.box("Metal1", x + gate_x - 0.13, device_y + pad_bottom,
-                        drain_x + STUB / 2, device_y + pad_bottom + 0.26)
+            drain_x = strips["drain"]
+            drawing.box("Metal1", min(x + gate_x, drain_x) - 0.13, device_y + pad_bottom,
+                        max(x + gate_x, drain_x) + 0.13, device_y + pad_bottom + 0.26)
             drawing.box("Metal1", drain_x - STUB / 2, device_y + pad_bottom,
                         drain_x + STUB / 2, device_y + strip_bottom + 0.05)
         else:
@@ -209,15 +219,10 @@ def draw_row(drawing, items, y, rail_net, tap_kind, x_left, x_right):
                         x + gate_x + STUB / 2, track_y[gate] - PAD / 2)
             drawing.via("Via1", "Metal1", "Metal2", x + gate_x, track_y[gate])
             reach.setdefault(gate, []).append(x + gate_x)
+    return reach, tap_y
 
-    # a net of this row alone (a stacked pair's middle) needs no collector
-    for net in down:
-        end = collector_x(x_right, net) if net in COLLECTED else max(reach[net])
-        drawing.box("Metal2", min(reach[net]) - PAD / 2, track_y[net] - PAD / 2,
-                    end + PAD / 2, track_y[net] + PAD / 2)
-        if net in COLLECTED:
-            drawing.tracks.setdefault(net, []).append(track_y[net])
 
+def draw_rail(drawing, tap_y, tap_kind, x_left, x_right):
     length = round(x_right - x_left + 1.0, 1)
     tap, _ = drawing.pcell(tap_kind, {"w": "1u", "l": f"{length}u"})
     drawing.place(tap, x_left - 0.5 + length, tap_y, rotate=True)
@@ -225,7 +230,58 @@ def draw_row(drawing, items, y, rail_net, tap_kind, x_left, x_right):
     bus_x = x_left - 2.0 - BUS / 2
     for offset in (-0.25, 0.25):
         drawing.via("Via1", "Metal1", "Metal2", bus_x + offset, tap_y + 0.50)
-    return tap_y + 1.0 + CLEAR, tap_y
+
+
+def channel_nets(items, rail_net):
+    nets = {net for *_, drain, gate, source in items for net in (drain, gate, source)} - {rail_net}
+    return sorted(nets, key=lambda net: (COLLECTED.index(net) if net in COLLECTED else len(COLLECTED), net))
+
+
+# Two rows share one channel: the lower row is mirrored below it, on the rail
+# under it, and the upper row stands above it with a new rail on top. The
+# lower row puts its drains on the left strips and its gate contacts further
+# right, so that no stub of one row meets a stub of the other.
+def draw_pair(drawing, lower, upper, base, rail_net, tap_kind, x_left, x_right):
+    """base: the rail under the lower row, or the free floor with no lower row.
+
+    Returns the new rail's y (None without an upper row) and the next floor.
+    """
+    nets = channel_nets((lower or []) + (upper or []), rail_net)
+    height = 2 * 0.40 + PAD + (len(nets) - 1) * TRACK if nets else 0.0
+    if lower:
+        lift, activ_top = row_extent(drawing, lower, LOWER_ALONG)
+        bottom = base + 1.0 + RAIL_GAP + activ_top + lift
+    else:
+        bottom = base
+    top = bottom + height
+    track_y = {net: bottom + 0.40 + PAD / 2 + index * TRACK for index, net in enumerate(reversed(nets))}
+
+    reach = {}
+    if lower:
+        drawing.axis = (bottom + top) / 2
+        local = {net: drawing.mirror(level) for net, level in track_y.items()}
+        lower_reach, _ = draw_row(drawing, lower, local, top, rail_net, LOWER_ALONG, True)
+        drawing.axis = None
+        reach = lower_reach
+    rail = None
+    if upper:
+        upper_reach, rail = draw_row(drawing, upper, track_y, top, rail_net, UPPER_ALONG, False)
+        if lower:
+            crossing = [(a, b) for net_a in upper_reach for a in upper_reach[net_a]
+                        for net_b in lower_reach for b in lower_reach[net_b] if abs(a - b) < PAD + 0.25]
+            assert not crossing, f"stubs of two rows meet in a channel at {crossing[:3]}"
+        for net, xs in upper_reach.items():
+            reach.setdefault(net, []).extend(xs)
+        draw_rail(drawing, rail, tap_kind, x_left, x_right)
+
+    # a net of this channel alone (a stacked pair's middle) needs no collector
+    for net in nets:
+        end = collector_x(x_right, net) if net in COLLECTED else max(reach[net])
+        drawing.box("Metal2", min(reach[net]) - PAD / 2, track_y[net] - PAD / 2,
+                    end + PAD / 2, track_y[net] + PAD / 2)
+        if net in COLLECTED:
+            drawing.tracks.setdefault(net, []).append(track_y[net])
+    return rail, (rail + 1.0 + CLEAR if rail is not None else top + CLEAR)
 
 
 def collector_x(x_right, net):
@@ -289,7 +345,6 @@ def build(drawing):
         return ("pmos", UNIT, x, drain, gate, "vdd")
 
     # NMOS master and mirror, interdigitated between dummies, with the switches
-    y = 0.0
     mirror_row = ["dummy"] + spread({"mirror": UNITS["mirror"], "master": UNITS["master"]}) + ["dummy"]
     nets = {"mirror": ("pbias", "ibias", "vss"), "master": ("ibias", "ibias", "vss"),
             "dummy": ("vss", "vss", "vss")}
@@ -298,7 +353,7 @@ def build(drawing):
     for bit in reversed(range(BITS)):
         items.append(("nmos", SWITCH_N, switch_x, f"gate{bit}", f"tune{bit}", "pbias"))
         switch_x += 2.2
-    y, _ = draw_row(drawing, items, y, "vss", "ptap1", x_left, x_right)
+    _, floor = draw_pair(drawing, None, items, 0.0, "vss", "ptap1", x_left, x_right)
 
     # weak pull-downs, stacked pairs
     items = []
@@ -307,28 +362,28 @@ def build(drawing):
         items.append(("nmos", WEAK_N, weak_x, f"tune{bit}", "ibias", f"sink{bit}"))
         items.append(("nmos", WEAK_N, weak_x + pitch, f"sink{bit}", "ibias", "vss"))
         weak_x += 2 * pitch
-    y, vss_top = draw_row(drawing, items, y, "vss", "ptap1", x_left, x_right)
+    vss_top, floor = draw_pair(drawing, None, items, floor, "vss", "ptap1", x_left, x_right)
 
-    # NWell rows: switches, weak pull-up, then the unit array
-    well_bottom = y
-    y += 1.0
+    # NWell rows: switches, weak pull-up, then the unit array in pairs of rows
+    well_bottom = floor
     items = []
     switch_x = x_left + 1.0
     for bit in reversed(range(BITS)):
         items.append(("pmos", SWITCH_P, switch_x, f"gate{bit}", f"tune{bit}", "vdd"))
         switch_x += 2.2
     items.append(("pmos", WEAK_P, switch_x + 0.5, "tune5", "pbias", "vdd"))
-    y, vdd_bottom = draw_row(drawing, items, y, "vdd", "ntap1", x_left, x_right)
+    vdd_bottom, _ = draw_pair(drawing, None, items, floor + 1.0, "vdd", "ntap1", x_left, x_right)
 
     rows = [["dummy"] * columns]
     for row in range(side):
         rows.append(["dummy"] + [grid[(row, column)] for column in range(side)] + ["dummy"])
     rows.append(["dummy"] * columns)
-    for legs in rows:
-        items = [unit_item(leg, x_left + index * pitch) for index, leg in enumerate(legs)]
-        y, vdd_top = draw_row(drawing, items, y, "vdd", "ntap1", x_left, x_right)
+    rows = [[unit_item(leg, x_left + index * pitch) for index, leg in enumerate(legs)] for legs in rows]
+    vdd_top = vdd_bottom
+    for lower, upper in zip(rows[0::2], rows[1::2] + [None]):
+        rail, well_top = draw_pair(drawing, lower, upper, vdd_top, "vdd", "ntap1", x_left, x_right)
+        vdd_top = rail if rail is not None else vdd_top
 
-    well_top = y
     drawing.box("NWell", x_left - 1.5, well_bottom, x_right + 1.0, well_top)
 
     # supply buses and collectors
