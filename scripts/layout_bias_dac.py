@@ -32,35 +32,35 @@ PNG = ROOT / "doc" / "layout_bias_dac.png"
 # Layers and wiring rules, um
 # ------------------------------------------------------------------------------
 LAYERS = {
-    "Activ":   (1, 0),
-    "GatPoly": (5, 0),
-    "Cont":    (6, 0),
-    "Metal1":  (8, 0),
-    "Via1":    (19, 0),
-    "Metal2":  (10, 0),
+    "Activ":      (1, 0),
+    "GatPoly":    (5, 0),
+    "Cont":       (6, 0),
+    "Metal1":     (8, 0),
+    "Via1":       (19, 0),
+    "Metal2":     (10, 0),
     "Metal2.pin": (10, 2),
-    "Via2":    (29, 0),
-    "Metal3":  (30, 0),
+    "Via2":       (29, 0),
+    "Metal3":     (30, 0),
     "Metal3.pin": (30, 2),
-    "NWell":   (31, 0),
+    "NWell":      (31, 0),
 }
 
-STUB     = 0.20     # Metal1 stub width
-VIA      = 0.19     # Via1 and Via2 edge
-PAD      = 0.29     # metal around a via
-TRACK    = 0.55     # Metal2 track pitch in a channel
-COLUMN   = 0.80     # Metal3 collector pitch
-RAIL_GAP = 0.70     # Activ top to tap Activ
-CLEAR    = 0.50     # tap Activ to the next row's lowest metal
-BUS      = 1.00     # supply bus width
+STUB        = 0.20  # Metal1 stub width
+VIA         = 0.19  # Via1 and Via2 edge
+PAD         = 0.29  # metal around a via
+TRACK       = 0.55  # Metal2 track pitch in a channel
+COLUMN      = 0.80  # Metal3 collector pitch
+RAIL_GAP    = 0.70  # Activ top to tap Activ
+CLEAR       = 0.50  # tap Activ to the next row's lowest metal
+BUS         = 1.00  # supply bus width
 UPPER_ALONG = 0.35  # gate contact along a long gate, upper row of a channel
 LOWER_ALONG = 0.65  # and lower row
 
-UNIT = {"w": "2u", "l": "10u", "ng": "1"}
-SWITCH_N = {"w": "1u", "l": "0.13u", "ng": "1"}
-SWITCH_P = {"w": "0.5u", "l": "0.13u", "ng": "1"}
-WEAK_N = {"w": "0.15u", "l": "10u", "ng": "1"}
-WEAK_P = {"w": "0.5u", "l": "10u", "ng": "1"}
+UNIT     = {"w": "2u",    "l": "10u",   "ng": "1"}
+SWITCH_N = {"w": "1u",    "l": "0.13u", "ng": "1"}
+SWITCH_P = {"w": "0.5u",  "l": "0.13u", "ng": "1"}
+WEAK_N   = {"w": "0.15u", "l": "10u",   "ng": "1"}
+WEAK_P   = {"w": "0.5u",  "l": "10u",   "ng": "1"}
 
 # ------------------------------------------------------------------------------
 # Leg table
