@@ -78,7 +78,7 @@ end
 *-------------------------------------------------------------------------------
 * Figures
 *-------------------------------------------------------------------------------
-let ran = 1
+let ran = supply gt 0
 let ib_monotonic = 1
 let ib_step_max_pct = 0
 let code = 0
