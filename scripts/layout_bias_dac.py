@@ -146,7 +146,7 @@ class Drawing:
 # ------------------------------------------------------------------------------
 # Gate contacts
 # ------------------------------------------------------------------------------
-# A long gate is contacted on a tab below its middle. A short gate gets an
+# A long gate is contacted on a tab below it. A short gate gets an
 # L-shaped poly run to a pad left of the source strip, because a Metal1 stub
 # beside the gate would break the Metal1 space to the source and drain strips.
 def gate_pad(geometry, along):
@@ -345,24 +345,25 @@ def build(drawing):
         return ("pmos", UNIT, x, drain, gate, "vdd")
 
     # NMOS master and mirror, interdigitated between dummies, with the switches
+    # at the far end, mirrored under the weak pull-downs. The pull-downs sit half
+    # a pitch over, so that their stubs miss the mirror row's.
     mirror_row = ["dummy"] + spread({"mirror": UNITS["mirror"], "master": UNITS["master"]}) + ["dummy"]
     nets = {"mirror": ("pbias", "ibias", "vss"), "master": ("ibias", "ibias", "vss"),
             "dummy": ("vss", "vss", "vss")}
-    items = [("nmos", UNIT, x_left + index * pitch, *nets[role]) for index, role in enumerate(mirror_row)]
-    switch_x = x_left + len(mirror_row) * pitch + 1.0
+    mirror = [("nmos", UNIT, x_left + index * pitch, *nets[role]) for index, role in enumerate(mirror_row)]
+    switch_x = x_right - BITS * 2.2
     for bit in reversed(range(BITS)):
-        items.append(("nmos", SWITCH_N, switch_x, f"gate{bit}", f"tune{bit}", "pbias"))
+        mirror.append(("nmos", SWITCH_N, switch_x, f"gate{bit}", f"tune{bit}", "pbias"))
         switch_x += 2.2
-    _, floor = draw_pair(drawing, None, items, 0.0, "vss", "ptap1", x_left, x_right)
 
-    # weak pull-downs, stacked pairs
-    items = []
-    weak_x = x_left
+    weak = []
+    weak_x = x_left + pitch / 2
     for bit in range(BITS - 1):
-        items.append(("nmos", WEAK_N, weak_x, f"tune{bit}", "ibias", f"sink{bit}"))
-        items.append(("nmos", WEAK_N, weak_x + pitch, f"sink{bit}", "ibias", "vss"))
+        weak.append(("nmos", WEAK_N, weak_x, f"tune{bit}", "ibias", f"sink{bit}"))
+        weak.append(("nmos", WEAK_N, weak_x + pitch, f"sink{bit}", "ibias", "vss"))
         weak_x += 2 * pitch
-    vss_top, floor = draw_pair(drawing, None, items, floor, "vss", "ptap1", x_left, x_right)
+    draw_rail(drawing, 0.0, "ptap1", x_left, x_right)
+    vss_top, floor = draw_pair(drawing, mirror, weak, 0.0, "vss", "ptap1", x_left, x_right)
 
     # NWell rows: switches, weak pull-up, then the unit array in pairs of rows
     well_bottom = floor
