@@ -35,6 +35,9 @@ build/gds/%.gds: scripts/layout_%.py
 	@mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON) scripts/layout_$*.py $@
 
+# The DAC layout takes its unit counts from the generator
+build/gds/bias_dac.gds: scripts/gen_bias_dac.py
+
 # Latch-up reach and wide-line spacing, measured by the project's own script
 rules: layout
 	@ls build/gds/*.gds >/dev/null 2>&1 || { echo "rules: no GDS in build/gds"; exit 1; }
