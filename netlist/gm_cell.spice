@@ -46,14 +46,4 @@ Xsink_in     sink_mid   sink_mid   vss        vss    sg13_lv_nmos   w=12u    l=0
 Xcasc_out    z          sink_in    sink_low   vss    sg13_lv_nmos   w=3u     l=0.5u   ng=1
 Xsink_out    sink_low   sink_mid   vss        vss    sg13_lv_nmos   w=12u    l=0.5u   ng=2
 
-*-------------------------------------------------------------------------------
-* Wire loads
-*-------------------------------------------------------------------------------
-Cw_side_a    side_a     vss        5f                                             $ estimated wire load
-Cw_side_b    side_b     vss        5f                                             $ estimated wire load
-Cw_sink_in   sink_in    vss        3f                                             $ estimated wire load
-Cw_tail1     tail1      vss        3f                                             $ estimated wire load
-Cw_tail2     tail2      vss        3f                                             $ estimated wire load
-Cw_tail3     tail3      vss        3f                                             $ estimated wire load
-
 .ends gm_cell

@@ -1,0 +1,108 @@
+* gm_cell.sp  transconductance and output conductance of the gm_cell
+*-------------------------------------------------------------------------------
+.param code=32 tie=0 ac_in=1 ac_z=0
+
+Xdut inp inn z ib vdd 0 gm_cell
+
+*-------------------------------------------------------------------------------
+* Supply, bias current, inputs, output
+*-------------------------------------------------------------------------------
+* I_B = 0.714 uA x (18 + code) is the DAC's output for a 10 uA master current.
+* tie = 1 drives inn against inp for the differential transfer, and tie = 0
+* holds inn at the analog ground for the small-signal runs.
+Vsupply vdd     0      {vdd}
+Ib      vdd     ib     {ibias / 14 * (18 + code)}
+Rb      vdd     ib     10Meg
+Vcm     cm      0      {agnd}
+Vdiff   inp_src cm     dc 0 ac {ac_in}
+Einn    inn_src cm     cm inp_src {tie}
+Rinp    inp_src inp    1k
+Rinn    inn_src inn    1k
+Vz      z_src   0      dc {agnd} ac {ac_z}
+Vprobe  z       z_src  0
+Cz      z       0      1.6p
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save i(vprobe)
+
+*-------------------------------------------------------------------------------
+* gm and g_z at codes 0, 32 and 63
+*-------------------------------------------------------------------------------
+* Both are the real part at 1 kHz, where the 1.6 pF on z draws no real current.
+foreach bias_code 0 32 63
+  alterparam code=$bias_code
+  alterparam ac_in=1
+  alterparam ac_z=0
+  reset
+  ac lin 1 1k 1k
+  let gm_us = 1e6 * real(i(vprobe))
+  echo "gm_us_code$bias_code = $&gm_us"
+  alterparam ac_in=0
+  alterparam ac_z=1
+  reset
+  ac lin 1 1k 1k
+  let gz_us = -1e6 * real(i(vprobe))
+  echo "gz_us_code$bias_code = $&gz_us"
+end
+
+*-------------------------------------------------------------------------------
+* Differential transfer at code 32
+*-------------------------------------------------------------------------------
+* Vdiff is half the differential input. The sweep has an odd number of points,
+* so its middle point is zero input. It reaches +/-300 mV because the 10% point
+* lies beyond 150 mV at 85 C.
+alterparam code=32
+alterparam tie=1
+alterparam ac_in=0
+reset
+dc vdiff -150m 150m 0.25m
+let vd_mv = 2e3 * v(inp_src, cm)
+let iz    = i(vprobe)
+let gm_vd = deriv(iz) / 2
+let points = length(gm_vd)
+let middle = floor(points / 2)
+let gm_zero = gm_vd[middle]
+let ratio = gm_vd / gm_zero
+
+* 87 mV is an exact point of the 0.5 mV grid, so both sides are read directly
+let offset = 174
+let gm_87 = (gm_vd[middle + offset] + gm_vd[middle - offset]) / 2
+let gm_drop_87mv_pct = 100 * (1 - gm_87 / gm_zero)
+echo "gm_drop_87mv_pct = $&gm_drop_87mv_pct"
+
+* Linear range: the smaller of the two sides, each interpolated between points
+let edge = 0
+let side = 1
+let lin_range_mv = 1e3
+while side > -2
+  let k = middle
+  let found = 0
+  while found = 0
+    let next = k + side
+    if next < 0
+      break
+    end
+    if next > points - 1
+      break
+    end
+    if ratio[next] < 0.9
+      let fraction = (ratio[k] - 0.9) / (ratio[k] - ratio[next])
+      let edge = abs(vd_mv[k] + fraction * (vd_mv[next] - vd_mv[k]))
+      let found = 1
+    end
+    let k = next
+  end
+  if found = 0
+    echo "error: gm stays within 10% of its zero-input value over the sweep"
+    quit 1
+  end
+  if edge < lin_range_mv
+    let lin_range_mv = edge
+  end
+  let side = side - 2
+end
+echo "lin_range_mv = $&lin_range_mv"
+.endc
+.end

@@ -1,0 +1,388 @@
+#!/usr/bin/env python3
+#-------------------------------------------------------------------------------
+# layout_gm_cell.py  gm_cell layout from the kit's PCells
+#-------------------------------------------------------------------------------
+import os
+import sys
+
+KLAYOUT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+sys.path += [os.path.join(KLAYOUT, "python"),
+             os.path.join(KLAYOUT, "python", "pycell4klayout-api", "source", "python")]
+
+import pya
+import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+
+#-------------------------------------------------------------------------------
+# Devices, as in netlist/gm_cell.spice
+#-------------------------------------------------------------------------------
+# Every finger is placed as its own ng = 1 PCell, so w / ng is the unit width.
+#  name          kind     w      l     ng    drain      gate       source
+DEVICES = {
+    "diode":     ("nmos", 44.0,  2.0,  22,  "ib",      "ib",      "vss"),
+    "tail_1":    ("nmos", 18.0,  2.0,   9,  "tail1",   "ib",      "vss"),
+    "tail_2":    ("nmos",  8.0,  2.0,   4,  "tail2",   "ib",      "vss"),
+    "tail_3":    ("nmos", 18.0,  2.0,   9,  "tail3",   "ib",      "vss"),
+    "big_p":     ("nmos", 72.0,  0.5,  18,  "side_a",  "inp",     "tail1"),
+    "small_n":   ("nmos",  4.0,  0.5,   1,  "side_b",  "inn",     "tail1"),
+    "mid_p":     ("nmos", 28.0,  0.5,   7,  "side_a",  "inp",     "tail2"),
+    "mid_n":     ("nmos", 28.0,  0.5,   7,  "side_b",  "inn",     "tail2"),
+    "small_p":   ("nmos",  4.0,  0.5,   1,  "side_a",  "inp",     "tail3"),
+    "big_n":     ("nmos", 72.0,  0.5,  18,  "side_b",  "inn",     "tail3"),
+    "load_a":    ("pmos", 96.0,  0.5,  24,  "side_a",  "side_a",  "vdd"),
+    "load_b":    ("pmos", 96.0,  0.5,  24,  "side_b",  "side_b",  "vdd"),
+    "source_a":  ("pmos", 96.0,  0.5,  24,  "z",       "side_a",  "vdd"),
+    "source_b":  ("pmos", 96.0,  0.5,  24,  "sink_in", "side_b",  "vdd"),
+    "casc_in":   ("nmos",  3.0,  0.5,   1,  "sink_in", "sink_in", "sink_mid"),
+    "sink_in":   ("nmos", 12.0,  0.5,   2,  "sink_mid", "sink_mid", "vss"),
+    "casc_out":  ("nmos",  3.0,  0.5,   1,  "z",       "sink_in", "sink_low"),
+    "sink_out":  ("nmos", 12.0,  0.5,   2,  "sink_low", "sink_mid", "vss"),
+}
+
+PORTS = ["inp", "inn", "z", "ib", "vdd", "vss"]
+
+#-------------------------------------------------------------------------------
+# Drawing rules, um
+#-------------------------------------------------------------------------------
+# Spacings are kept above the kit's minimum so that no wire is wide enough to
+# fall under the wide-metal rules.
+TRACK_PITCH   = 0.60
+TRACK_WIDTH   = 0.26
+STUB_WIDTH    = 0.26
+VIA           = 0.19
+VIA_END       = 0.145
+TRUNK_PITCH   = 0.70
+TRUNK_WIDTH   = 0.30
+UNIT_GAP      = 0.26
+SD_TRACK_GAP  = 0.60
+GATE_TRACK_GAP = 0.80
+DUMMIES       = 2
+TIE_HEIGHT    = 1.0
+TIE_GAP       = 0.70
+WELL_MARGIN   = 1.20
+CHANNEL_GAP   = 1.00
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
+    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Metal3.pin": (30, 2), "NWell": (31, 0),
+}
+NET_ORDER = ["vss", "vdd", "ib", "tail1", "tail2", "tail3", "inp", "inn",
+             "side_a", "side_b", "sink_in", "sink_mid", "sink_low", "z"]
+
+
+#-------------------------------------------------------------------------------
+# Placement patterns
+#-------------------------------------------------------------------------------
+def spread(counts):
+    """Names interleaved evenly, each at its own fractional positions."""
+    slots = []
+    for order, (name, count) in enumerate(counts.items()):
+        slots += [((i + 0.5) / count, order, name) for i in range(count)]
+    return [name for _, _, name in sorted(slots)]
+
+
+def mirrored_rows(pairs, singles):
+    """Two rows, the lower one the upper reversed with each pair exchanged.
+
+    A pair's odd finger goes to the upper row for the first pair and to the
+    lower row for the next, so that both devices of a pair keep their centroid
+    within half a finger of the array centre."""
+    upper = {}
+    swap = {}
+    extra_upper = True
+    for a, b in pairs:
+        count = DEVICES[a][3]
+        assert count == DEVICES[b][3]
+        half, odd = divmod(count, 2)
+        upper[a] = half + (odd if extra_upper else 0)
+        upper[b] = half + (0 if extra_upper else odd)
+        extra_upper ^= bool(odd)
+        swap[a], swap[b] = b, a
+    for name in singles:
+        assert DEVICES[name][3] % 2 == 0, name
+        upper[name] = DEVICES[name][3] // 2
+    top = spread({name: count for name, count in upper.items() if count})
+    bottom = [swap.get(name, name) for name in reversed(top)]
+    return bottom, top
+
+
+def triplet_rows(pairs):
+    """Common-centroid array of the three pairs over two rows.
+
+    Each column holds a device over its counterpart, and the right half is the
+    left half turned by 180 degrees, so every even device is centred exactly.
+    The odd fingers of up to two pairs fill the two centre columns."""
+    columns = spread({a: DEVICES[a][3] // 2 for a, _ in pairs if DEVICES[a][3] > 1})
+    partner = dict(pairs)
+    partner.update({b: a for a, b in pairs})
+    left = []
+    for index, name in enumerate(columns):
+        upper = name if index % 2 == 0 else partner[name]
+        left.append((upper, partner[upper]))
+    odd = [(a, b) for a, b in pairs if DEVICES[a][3] % 2]
+    assert len(odd) <= 2 and all(DEVICES[b][3] % 2 for _, b in odd)
+    centre = [("dummy", "dummy"), ("dummy", "dummy")]
+    if odd:
+        centre = [(odd[0][0], odd[-1][0] if len(odd) == 2 else "dummy"),
+                  (odd[0][1], odd[-1][1] if len(odd) == 2 else "dummy")]
+    right = [(lower, upper) for upper, lower in reversed(left)]
+    array = left + centre + right
+    return [column[1] for column in array], [column[0] for column in array]
+
+
+def with_dummies(row):
+    return ["dummy"] * DUMMIES + row + ["dummy"] * DUMMIES
+
+
+#-------------------------------------------------------------------------------
+# Layout helpers
+#-------------------------------------------------------------------------------
+class Block:
+    def __init__(self, name):
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell(name)
+        self.layer = {key: self.layout.layer(*number) for key, number in LAYERS.items()}
+        self.devices = {}
+        self.tracks = []
+        self.nmos_area = pya.Region()
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.top.shapes(self.layer[layer]).insert(
+            pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def square(self, layer, x, y, half):
+        self.box(layer, x - half, y - half, x + half, y + half)
+
+    def pcell(self, kind, params, x, y):
+        key = (kind, tuple(sorted(params.items())))
+        if key not in self.devices:
+            self.devices[key] = self.layout.create_cell(kind, "SG13_dev", params)
+        cell = self.devices[key]
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+        return cell
+
+    def geometry(self, cell):
+        """Source and drain strip centres and the gate span, in cell units."""
+        metal = sorted(shape.dbox.center().x for shape in
+                       cell.shapes(self.layer["Metal1"]).each() if shape.is_box())
+        poly = next(cell.shapes(self.layer["GatPoly"]).each()).dbox
+        width = cell.dbbox_per_layer(self.layer["Activ"]).width()
+        return metal[0], metal[-1], poly.left, poly.right, width
+
+    def via1(self, x, y):
+        self.square("Via1", x, y, VIA / 2)
+
+    def track(self, net, y, x):
+        self.tracks.append((net, round(y, 3), x))
+
+
+#-------------------------------------------------------------------------------
+# Rows of fingers
+#-------------------------------------------------------------------------------
+def unit_size(row):
+    names = [name for name in row if name != "dummy"]
+    kinds = {DEVICES[name][0] for name in names}
+    lengths = {DEVICES[name][2] for name in names}
+    assert len(kinds) == 1 and len(lengths) == 1, row
+    return kinds.pop(), lengths.pop(), max(DEVICES[name][1] / DEVICES[name][3] for name in names)
+
+
+def draw_row(block, row, x0, edge, gate_up, sd_tracks, gate_tracks):
+    """One row of fingers with its Activ edge on the gate side at y = edge."""
+    kind, length, dummy_width = unit_size(row)
+    rail = "vdd" if kind == "pmos" else "vss"
+    sign = 1 if gate_up else -1
+    x = x0
+    for name in row:
+        if name == "dummy":
+            width, drain, gate, source = dummy_width, rail, rail, rail
+        else:
+            _, total, _, count, drain, gate, source = DEVICES[name]
+            width = total / count
+        params = {"w": f"{width:.3f}u", "l": f"{length:.3f}u", "ng": "1"}
+        y0 = edge - width if gate_up else edge
+        cell = block.pcell(kind, params, x, y0)
+        source_x, drain_x, poly_left, poly_right, pitch = block.geometry(cell)
+
+        # gate contact and stub
+        gate_x = x + (poly_left + poly_right) / 2
+        contact_y = edge + sign * 0.24
+        block.box("GatPoly", x + poly_left, edge + sign * 0.18, x + poly_right, contact_y + sign * 0.15)
+        block.square("Cont", gate_x, contact_y, 0.08)
+        target = gate_tracks[gate]
+        block.box("Metal1", gate_x - STUB_WIDTH / 2, contact_y - sign * 0.13,
+                  gate_x + STUB_WIDTH / 2, target + sign * VIA_END)
+        block.via1(gate_x, target)
+        block.track(gate, target, gate_x)
+
+        # source and drain stubs
+        far = edge - sign * width
+        for strip, net in ((source_x, source), (drain_x, drain)):
+            target = sd_tracks[net]
+            block.box("Metal1", x + strip - STUB_WIDTH / 2, far + sign * 0.3,
+                      x + strip + STUB_WIDTH / 2, target - sign * VIA_END)
+            block.via1(x + strip, target)
+            block.track(net, target, x + strip)
+
+        if kind == "nmos":
+            block.nmos_area.insert(pya.Box(pya.DBox(x, y0, x + pitch, y0 + width).to_itype(0.001)))
+        x += pitch + UNIT_GAP
+    return x - UNIT_GAP
+
+
+def unit_pitch(row):
+    """PCell width (two contact strips and the gate) plus the gap."""
+    return unit_size(row)[1] + 0.68 + UNIT_GAP
+
+
+def row_nets(row, role):
+    nets = set()
+    for name in row:
+        if name == "dummy":
+            nets.add("vdd" if unit_size(row)[0] == "pmos" else "vss")
+        else:
+            nets.update(DEVICES[name][4:7:2] if role == "sd" else DEVICES[name][5:6])
+    return sorted(nets, key=NET_ORDER.index)
+
+
+def row_height(row):
+    kind, _, dummy_width = unit_size(row)
+    return max([dummy_width] + [DEVICES[n][1] / DEVICES[n][3] for n in row if n != "dummy"])
+
+
+def tracks_at(nets, start, step):
+    return {net: start + step * index for index, net in enumerate(nets)}
+
+
+def draw_group(block, x0, y, bottom, top):
+    """A lower row with its gates up and an upper row with its gates down,
+    sharing the gate tracks between them. Returns the group's upper end."""
+    pitch = unit_pitch(top)
+    gate_nets = sorted(set(row_nets(top, "gate")) | set(row_nets(bottom, "gate") if bottom else []),
+                       key=NET_ORDER.index)
+    if bottom:
+        lower_sd = row_nets(bottom, "sd")
+        lower_tracks = tracks_at(lower_sd, y + TRACK_PITCH * (len(lower_sd) - 1), -TRACK_PITCH)
+        lower_edge = y + TRACK_PITCH * (len(lower_sd) - 1) + SD_TRACK_GAP + row_height(bottom)
+        gate_tracks = tracks_at(gate_nets, lower_edge + GATE_TRACK_GAP, TRACK_PITCH)
+        upper_edge = lower_edge + 2 * GATE_TRACK_GAP + TRACK_PITCH * (len(gate_nets) - 1)
+        # The lower row sits half a finger across, so that no two gate stubs meet
+        draw_row(block, bottom, x0 + pitch / 2, lower_edge, True, lower_tracks, gate_tracks)
+    else:
+        gate_tracks = tracks_at(gate_nets, y + TRACK_PITCH * (len(gate_nets) - 1), -TRACK_PITCH)
+        upper_edge = y + TRACK_PITCH * (len(gate_nets) - 1) + GATE_TRACK_GAP
+    upper_sd = row_nets(top, "sd")
+    upper_tracks = tracks_at(upper_sd, upper_edge + row_height(top) + SD_TRACK_GAP, TRACK_PITCH)
+    draw_row(block, top, x0, upper_edge, False, upper_tracks, gate_tracks)
+    return max(upper_tracks.values())
+
+
+def draw_tie(block, kind, x0, x1, y):
+    """A substrate or well tie strip, joined to its rail by one via."""
+    net = "vss" if kind == "ptap1" else "vdd"
+    block.pcell(kind, {"w": f"{x1 - x0:.3f}u", "l": f"{TIE_HEIGHT:.3f}u"}, x0, y)
+    block.via1(x0 + 0.5, y + TIE_HEIGHT / 2)
+    block.track(net, y + TIE_HEIGHT / 2, x0 + 0.5)
+    return y + TIE_HEIGHT
+
+
+#-------------------------------------------------------------------------------
+# Tracks, trunks and ports
+#-------------------------------------------------------------------------------
+def draw_wires(block, channel_x):
+    trunk_x = {net: channel_x + TRUNK_PITCH * index for index, net in enumerate(NET_ORDER)}
+    spans = {}
+    for net, y, x in block.tracks:
+        spans.setdefault((net, y), []).append(x)
+    levels = {}
+    for (net, y), xs in spans.items():
+        left = trunk_x[net]
+        block.box("Metal2", left - 0.2, y - TRACK_WIDTH / 2, max(xs) + 0.2, y + TRACK_WIDTH / 2)
+        block.square("Via2", left, y, VIA / 2)
+        levels.setdefault(net, []).append(y)
+    for net, ys in levels.items():
+        x = trunk_x[net]
+        low, high = min(ys) - 0.25, max(ys) + 0.25
+        block.box("Metal3", x - TRUNK_WIDTH / 2, low, x + TRUNK_WIDTH / 2, high)
+        if net in PORTS:
+            block.box("Metal3.pin", x - TRUNK_WIDTH / 2, max(low, high - 1.0), x + TRUNK_WIDTH / 2, high)
+            block.top.shapes(block.layer["Metal3.pin"]).insert(pya.DText(net, x, high - 0.25))
+
+
+#-------------------------------------------------------------------------------
+# gm_cell
+#-------------------------------------------------------------------------------
+def build():
+    block = Block("gm_cell")
+    channel = 0.0
+    x0 = channel + TRUNK_PITCH * len(NET_ORDER) + CHANNEL_GAP
+
+    tail_rows = mirrored_rows([("tail_1", "tail_3")], ["diode", "tail_2"])
+    triplet = triplet_rows([("big_p", "big_n"), ("mid_p", "mid_n"), ("small_p", "small_n")])
+    mirror_rows = mirrored_rows([("load_a", "load_b"), ("source_a", "source_b")], [])
+    sink_half = spread({"sink_in": DEVICES["sink_in"][3] // 2, "sink_out": DEVICES["sink_out"][3] // 2})
+    sink_row = sink_half + ["casc_in", "casc_out"] + sink_half[::-1]
+
+    groups = [[with_dummies(row) for row in tail_rows],
+              [with_dummies(row) for row in triplet],
+              [None, with_dummies(sink_row)]]
+    mirrors = [with_dummies(row) for row in mirror_rows]
+    rows = [row for group in groups + [mirrors] for row in group if row]
+    width = max((len(row) + 0.5) * unit_pitch(row) for row in rows) + 1.0
+
+    # NMOS groups, each above its own substrate tie
+    y = 0.0
+    for bottom, top in groups:
+        y = draw_tie(block, "ptap1", x0, x0 + width, y) + TIE_GAP
+        y = draw_group(block, x0, y, bottom, top) + TIE_GAP
+    y = draw_tie(block, "ptap1", x0, x0 + width, y)
+
+    # PMOS mirrors in one well between two well ties
+    well_bottom = y + 2.0
+    y = draw_tie(block, "ntap1", x0, x0 + width, well_bottom + WELL_MARGIN) + TIE_GAP
+    y = draw_group(block, x0, y, *mirrors) + TIE_GAP
+    y = draw_tie(block, "ntap1", x0, x0 + width, y)
+    block.box("NWell", x0 - WELL_MARGIN, well_bottom, x0 + width + WELL_MARGIN, y + WELL_MARGIN)
+
+    draw_wires(block, channel)
+    return block
+
+
+def substrate_tie_check(block):
+    """LU.b: every N+ area outside the well lies within 20 um of a substrate tie."""
+    ties = pya.Region()
+    for (kind, _), cell in block.devices.items():
+        if kind == "ptap1":
+            for instance in block.top.each_inst():
+                if instance.cell_index == cell.cell_index():
+                    ties.insert(instance.bbox())
+    far = block.nmos_area - ties.sized(int(20.0 / block.layout.dbu))
+    assert far.is_empty(), f"N+ beyond 20 um of a substrate tie: {far}"
+
+
+def write_image(gds, path):
+    view = pya.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.load_layout(gds, "sg13g2")
+    view.load_layer_props(os.path.join(KLAYOUT, "tech", "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(path, 900, 900)
+
+
+def main():
+    if len(sys.argv) != 2:
+        sys.exit("usage: layout_gm_cell.py OUTPUT.gds")
+    block = build()
+    substrate_tie_check(block)
+    os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
+    block.layout.write(sys.argv[1])
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    write_image(sys.argv[1], os.path.join(root, "doc", "layout_gm_cell.png"))
+
+
+if __name__ == "__main__":
+    main()
