@@ -291,7 +291,7 @@ def draw_group(block, x0, y, bottom, top):
         lower_edge = y + span + SD_TRACK_GAP + row_height(bottom)
         gate_tracks = {net: lower_edge + GATE_TRACK_GAP + offset for net, offset in gates.items()}
         upper_edge = lower_edge + 2 * GATE_TRACK_GAP + max(gates.values())
-        # The lower row sits half a finger across, so that no two gate stubs meet
+        # The lower row sits half a PCell pitch across, so that no two gate stubs meet
         draw_row(block, bottom, x0 + pitch / 2, lower_edge, True, lower_tracks, gate_tracks)
     else:
         span = max(gates.values())
