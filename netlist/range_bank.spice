@@ -12,8 +12,8 @@
 * C1 at node x
 *-------------------------------------------------------------------------------
 Xc1          x         in2        cap_cmim               w=35.5u  l=35.5u           $ x at 3.0 pF with 0.6 pF outside
-Xsection1a   x         b1         cap_cmim               w=56.2u  l=56.2u           $ half of 9.5 pF, 8 pF cmim limit
-Xsection1b   x         b1         cap_cmim               w=56.2u  l=56.2u           $ half of 9.5 pF, 8 pF cmim limit
+Xsection1a   x         b1         cap_cmim               w=56.6u  l=56.6u           $ half of 9.6 pF, 8 pF cmim limit
+Xsection1b   x         b1         cap_cmim               w=56.6u  l=56.6u           $ half of 9.6 pF, 8 pF cmim limit
 
 Xupper1      b1        range_low  mid1   vss  sg13_lv_nmos  w=28u    l=0.13u  ng=8  $ 29 Ohm when hot, half of 70 Ohm
 Xlower1      mid1      range_low  vss    vss  sg13_lv_nmos  w=28u    l=0.13u  ng=8  $ 29 Ohm when hot, half of 70 Ohm
@@ -24,7 +24,7 @@ Xlift1       mid1      range_low  vdd    vdd  sg13_lv_pmos  w=0.5u   l=0.13u    
 * C2 at node z
 *-------------------------------------------------------------------------------
 Xc2          z         in3        cap_cmim               w=28u    l=28u             $ z at 1.6 pF with 0.15 pF outside
-Xsection2    z         b2         cap_cmim               w=58.1u  l=58.1u           $ 5.1 pF, three times node z
+Xsection2    z         b2         cap_cmim               w=58.6u  l=58.6u           $ 5.2 pF, three times node z
 
 Xupper2      b2        range_low  mid2   vss  sg13_lv_nmos  w=14u    l=0.13u  ng=4  $ 58 Ohm when hot, half of 130 Ohm
 Xlower2      mid2      range_low  vss    vss  sg13_lv_nmos  w=14u    l=0.13u  ng=4  $ 58 Ohm when hot, half of 130 Ohm
@@ -49,9 +49,9 @@ Xweak10      weak9     vdd        vss    vss  sg13_lv_nmos  w=0.15u  l=10u      
 * Plate parasitics and wire loads
 *-------------------------------------------------------------------------------
 Cp_in2       in2       vss        95f                                               $ bottom plate, 5% of C1
-Cp_b1        b1        vss        475f                                              $ bottom plate, 5% of the section
+Cp_b1        b1        vss        480f                                              $ bottom plate, 5% of the section
 Cp_in3       in3       vss        59f                                               $ bottom plate, 5% of C2
-Cp_b2        b2        vss        253f                                              $ bottom plate, 5% of the section
+Cp_b2        b2        vss        257f                                              $ bottom plate, 5% of the section
 
 Cw_x         x         vss        20f                                               $ estimated wire load
 Cw_z         z         vss        10f                                               $ estimated wire load
