@@ -63,5 +63,25 @@ signoff: build
 
 test: unit rules signoff
 
+#-------------------------------------------------------------------------------
+# Records outside CI, written to build/records and copied into doc/ by hand
+#-------------------------------------------------------------------------------
+RECORDS := build/records
+CORES   ?= 2
+
+# THD against output amplitude (100 to 300 mVpp) and against the in1 common mode
+linearity: build
+	@mkdir -p $(RECORDS)
+	signoff sim signoff/clutch_biquad.toml thd -j $(CORES) --corner tt,slow \
+	    --at out_scale=1,1.25,1.5,2,2.5,3 --out $(RECORDS)/amplitude | tee $(RECORDS)/amplitude.log
+	signoff sim signoff/clutch_biquad.toml thd -j $(CORES) --corner tt,slow \
+	    --at cm=-60m,-40m,-20m,0,20m,40m,60m --out $(RECORDS)/common_mode | tee $(RECORDS)/common_mode.log
+
+# Offset over 200 fixed-seed mismatch samples at typical
+offset-record: build
+	@mkdir -p $(RECORDS)
+	signoff sim signoff/clutch_biquad.toml offset -j $(CORES) --corner tt --samples 200 \
+	    --out $(RECORDS)/offset | tee $(RECORDS)/offset.log
+
 clean:
 	rm -rf build

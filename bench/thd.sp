@@ -7,8 +7,12 @@
 * An AC run at the operating point sizes in1 for 100 mVpp at out at each tone,
 * because the gain at 10 MHz and 2.5 MHz follows the untrimmed Q and f0.
 Vsupply vdd     0 {vdd}
-Vin1    in1_src 0 dc {agnd} ac 1 sin({agnd} {a_in} {f_in})
+Vin1    in1_src 0 dc {agnd + cm} ac 1 sin({agnd + cm} {a_in * out_scale} {f_in})
 .param a_in=50m f_in=1Meg
+
+* out_scale and cm are 1 and 0 in sign-off; the amplitude and input
+* common-mode records sweep them with --at
+.param out_scale=1 cm=0
 
 .options method=gear reltol=1e-4
 .control
