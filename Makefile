@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps build layout rules filter unit signoff test clean
+.PHONY: all deps build layout rules filter unit signoff test crossings clean
 
 all: build
 
@@ -62,6 +62,13 @@ signoff: build
 	done
 
 test: unit rules signoff
+
+#-------------------------------------------------------------------------------
+# Block benches at every crossing, outside CI
+#-------------------------------------------------------------------------------
+# Writes doc/crossings.rst and build/crossings/crossings.csv, failures too
+crossings: deps
+	$(PYTHON) -m clutchbiquad.crossings
 
 clean:
 	rm -rf build

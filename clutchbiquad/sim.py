@@ -67,6 +67,20 @@ def corner(name=None):
             "header": header, "cells": cells}
 
 
+def header(name, process, vdd, temp, res, cap, params):
+    """Corner header for any crossing of process, supply, temperature and passives."""
+    models = os.path.expandvars(MODELS) + "/models"
+    return "\n".join([
+        f"* {name}",
+        f".lib {models}/cornerMOSlv.lib mos_{process}",
+        f".lib {models}/cornerRES.lib res_{res}",
+        f".lib {models}/cornerCAP.lib cap_{cap}",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+        *(f".param {key}={value}" for key, value in params.items()),
+    ])
+
+
 # ------------------------------------------------------------------------------
 # Deck and run
 # ------------------------------------------------------------------------------
