@@ -90,7 +90,7 @@ def corner_info(crossing):
 # Figures and rows
 # ------------------------------------------------------------------------------
 
-FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (.*)$", re.M)
+FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*)[ \t]*=[ \t]*(.*)$", re.M)
 
 
 def read_figures(log):
@@ -236,7 +236,7 @@ def run_block(block, crossing, body, build):
     text = sim.deck(f"{block} bench at {crossing.label}", corner_info(crossing), body)
     try:
         log = sim.run(text, folder, block)
-    except sim.SimulationError as error:
+    except (sim.SimulationError, OSError) as error:
         return Run(block, crossing, failure=str(error).replace(f"{folder}/", ""))
     figures = read_figures(log)
     if not figures:
@@ -255,7 +255,7 @@ def run_trim(end, crossing, build):
             ranges[name] = {"target": target, "code": code, "error": error,
                             "f0_code": f0[code], "f0_first": f0[0], "f0_last": f0[-1],
                             "q": fits[name][code].q, "reach": reach(f0, target, end)}
-    except (sim.SimulationError, ValueError) as error:
+    except (sim.SimulationError, ValueError, OSError) as error:
         return TrimEnd(end, crossing, failure=str(error).replace(f"{folder}/", ""))
     return TrimEnd(end, crossing, ranges)
 
@@ -530,6 +530,8 @@ def main(argv=None):
         print(f"crossings: bench/{block}.sp is missing; its runs are recorded as failures",
               file=sys.stderr)
 
+    rows = {block: load_rows(block) for block in BLOCKS}
+
     # stale data files could stand in for a run that wrote none
     shutil.rmtree(BUILD, ignore_errors=True)
     start = time.monotonic()
@@ -537,7 +539,7 @@ def main(argv=None):
     runs, trims = run_all(BLOCKS, BUILD)
     minutes = (time.monotonic() - start) / 60
 
-    results = judge(runs, {block: load_rows(block) for block in BLOCKS})
+    results = judge(runs, rows)
     write_csv(BUILD / "crossings.csv", runs, trims)
     text, failed = document(results, trims, date, minutes)
     DOC.write_text(text)
