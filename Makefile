@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps build layout rules filter unit signoff test clean
+.PHONY: all deps build layout rules filter unit signoff test crossings linearity offset-record clean
 
 all: build
 
@@ -82,6 +82,13 @@ offset-record: build
 	@mkdir -p $(RECORDS)
 	signoff sim signoff/clutch_biquad.toml offset -j $(CORES) --corner tt --samples 200 \
 	    --out $(RECORDS)/offset | tee $(RECORDS)/offset.log
+
+#-------------------------------------------------------------------------------
+# Block benches at every crossing, outside CI
+#-------------------------------------------------------------------------------
+# Writes doc/crossings.rst and build/crossings/crossings.csv, failures too
+crossings: deps
+	$(PYTHON) -m clutchbiquad.crossings
 
 clean:
 	rm -rf build
