@@ -10,7 +10,9 @@ part in it and read only the specification and the architecture. They worked con
 cases through it by hand, with no simulation, and reported only faults that
 they could show with a failing case. A later read of the architecture and the
 specification added case R1, again without simulation. The architecture was fixed for
-every finding and no limit was eased.
+every finding and no limit was eased. The first schematic was then rerun from a
+clean clone at the five corners and at further crossings, with a stress run, and
+its netlists were read; that review gave findings S1 to S8.
 
 2 Findings
 ==========
@@ -112,7 +114,102 @@ whether that bench runs today.
        added lag and one with an extra pole at 20 f0. The model side waits
        for the model (pending).
 
-3 Status on the schematic
+3 Findings on the first schematic
+=================================
+
+The findings on the first schematic are listed in the following table in the
+same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - rc_fast_cold, 100 mVpp at out at 10 MHz. With n tied to w each dda
+       pair carries half of z - p, and the two weak-inversion pairs cancel
+       only while their tails match. THD at f0 -29.9 dBc (tt -35.4 dBc),
+       against a budget of -45 dBc at every corner in both ranges.
+     - high
+     - Not fixed. Degenerated pairs on split tails reach -44.7 dBc but leave
+       the z tail at 116 mV at slow, under the specification's 150 mV, and the
+       gm_cell alone gives -44.2 dBc at slow. Three degenerations and a wider
+       pair are recorded in the note on pair degeneration against tail
+       headroom.
+     - thd bench (thd_f0_dbc, thd_f0_low_dbc) at every corner, listed in
+       signoff/pending.
+   * - S2
+     - slow, 1 MHz, 100 mVpp: THD -43.8 dBc on the schematic, while the row
+       is judged on the extracted filter. Budget -50 dBc on the schematic.
+     - high
+     - Not met. The PMOS copy into z loses output resistance at the peak of
+       z on a 1.08 V supply. Wider or longer mirrors gain at most 4 dB and
+       add lag, which Q at rc_slow_hot cannot take (note on the gm_cell
+       supply headroom).
+     - thd bench (thd_dbc) at every corner on the extracted blocks, listed in
+       signoff/pending.
+   * - S3
+     - rc_fast_cold: phase margin 57.1 degrees on the schematic, 2 degrees
+       over the specification's 55 for the layout. Budget 60 degrees on the
+       schematic.
+     - medium
+     - Second stage on 23 short PMOS units of 8u/0.15u, which cuts the
+       stage1 gate area (note on the dda phase margin).
+     - loop bench at every corner, with the drawn dda.
+   * - S4
+     - gm/I_B of the triplet is about 5.7 / V, so 1% of copy or sink
+       mismatch refers to about 1.7 mV at in1. Offset sigma 4.52 mV against
+       the stretch row's 4 mV.
+     - medium
+     - Not fixed. Larger mirror devices add gate capacitance on the side
+       nodes, whose lag raises Q at rc_slow_hot. A 200-sample record
+       stands beside the 30 samples of CI.
+     - offset bench (30 samples) in CI; ``make offset-record`` (200 samples).
+   * - S5
+     - slow, f0, in1 20 mV high: the PMOS copy into z keeps 117 mV of Vsd at
+       the peak of z, against a budget of 150 mV.
+     - medium
+     - Not met. z peaks near 0.95 V on 1.08 V, and a weak-inversion device
+       needs about 4 U_T (80 mV at -40 C) of Vdsat, so vdsat + 50 mV cannot be
+       held either.
+     - headroom bench (mirror_vsd_mv) at every corner, listed in
+       signoff/pending.
+   * - S6
+     - The dda bias level shift was described as an RC filter; its 0.2 V drop
+       follows the rppd corner and sets the sink cascode.
+     - low
+     - Comment corrected. The sink and its cascode Vds are recorded.
+     - headroom bench (sink_vds_mv, sink_casc_vds_mv) at every corner.
+   * - S7
+     - ff, 1.32 V, -40 C, bcs: the low range trims at code 1 with 1.8% of
+       reach below 2.5 MHz; ss, 1.08 V, 85 C, wcs: about 3% above 10 MHz once
+       the gm_cell is drawn. Budget 3% at both ends in both ranges.
+     - high
+     - 20-unit DAC reference, 17-unit base leg, range sections 1.5% larger
+       (note on trim reach at the bounding crossings).
+     - ``make crossings``, trim sweeps at both crossings, recorded in
+       the crossings record.
+   * - S8
+     - tt and slow: out follows in1 only over about 0.65 to 0.85 V, and THD at
+       1 MHz reaches -40 dBc at 150 mVpp (tt) and 125 mVpp (slow).
+     - medium
+     - Recorded: THD against output amplitude and against the in1 common
+       mode, at tt and slow.
+     - ``make linearity``, recorded in the linearity record.
+   * - S9
+     - Stress run: start-up from 10 us and 1 ms supply ramps, a 0.4 V
+       overdrive of in1, and a missing master current, which leaves a quiet
+       filter with no second-order response.
+     - medium
+     - A start-up case and an overdrive case are kept as project rows.
+       The missing master current is stated in the datasheet conditions.
+     - startup bench (startup_us, recover_ns) at every corner.
+
+4 Status on the schematic
 =========================
 
 The status of each finding after the first transistor-level cut is given in

@@ -25,7 +25,7 @@ Vds.
 Fix
 ===
 
-Not fixed yet, and listed as pending. A cascode tail does not fit under the
-slow corner's 165 mV. Candidates are degenerated pairs on split tails, which
-extend the linear range without a DC drop, with the Miller capacitor scaled
-to keep the crossover.
+Not fixed, and listed as pending. A cascode tail does not fit under the slow
+corner's 165 mV. Degenerated pairs on split tails were tried next and cost
+tail headroom with the signal applied, as the note on pair degeneration
+against tail headroom records.
