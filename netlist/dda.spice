@@ -112,19 +112,5 @@ Xsink_15     sink_mid   bias       vss        vss    sg13_lv_nmos   w=10u    l=1
 *-------------------------------------------------------------------------------
 Xnull        stage1     miller     vss        rppd           w=1u       l=9u     b=0             $ 2.3 kOhm, puts the zero near the second pole, PM above 55 deg
 Xcomp        miller     w                     cap_cmim       w=12.2u    l=12.2u                  $ 0.22 pF Miller capacitor
-Cp_w         w          vss                   11f                                                       $ bottom plate, 5% of the Miller capacitor
-
-*-------------------------------------------------------------------------------
-* Wire loads
-*-------------------------------------------------------------------------------
-* estimated wire load
-Cw_z         z          vss        5f
-Cw_n         n          vss        5f
-Cw_p         p          vss        5f
-Cw_w         w          vss        10f
-Cw_w_sense   w_sense    vss        5f
-Cw_ib        ib         vss        10f
-Cw_stage1    stage1     vss        5f
-Cw_mirror    mirror     vss        3f
 
 .ends dda

@@ -1,0 +1,118 @@
+* dda.sp  dda input gains, open-loop gain and excess delay
+*-------------------------------------------------------------------------------
+* The run switches w_sense and n with parameters. Closed: w_sense on w through
+* 1 mOhm. Open: w_sense keeps the DC level of w through 1 GOhm, and 1 F holds it
+* at the analog ground from 1 Hz up. n is driven through 1 kOhm, or tied to w
+* as in the filter.
+.param r_src=1k ac_z=0 ac_n=0 r_sense=1m c_sense=1f r_n=1k r_nw=1e12
+
+Xdut z n p w w_sense ib vdd 0 dda
+
+*-------------------------------------------------------------------------------
+* Supply and bias, the bias DAC's dda output
+*-------------------------------------------------------------------------------
+Vsupply vdd  0  {vdd}
+Iib     vdd  ib {ibias}
+Rib     vdd  ib 10Meg
+
+*-------------------------------------------------------------------------------
+* Inputs at the analog ground, through 1 kOhm
+*-------------------------------------------------------------------------------
+Vagnd   agnd 0    {agnd}
+Vstep_z z_src agnd dc 0 ac {ac_z}
+Vstep_n n_src agnd dc 0 ac {ac_n}
+Vstep_p p_src agnd dc 0
+Rz      z_src z   {r_src}
+Rn      n_src n   {r_n}
+Rp      p_src p   {r_src}
+Rnw     n     w   {r_nw}
+
+Rsense  w       w_sense {r_sense}
+Csense  w_sense agnd    {c_sense}
+
+*-------------------------------------------------------------------------------
+* Next stage: R1 into C1 at the analog ground, and the output load
+*-------------------------------------------------------------------------------
+XR1     w   c1   0   rppd     w=2u    l=31.45u b=0
+XC1     c1  agnd     cap_cmim w=44.7u l=44.7u
+Cload   w   0    0.5p
+
+.control
+set num_threads=1
+set ran = 1
+
+*-------------------------------------------------------------------------------
+* Input gains, closed through w_sense, 10 mV steps about the analog ground
+*-------------------------------------------------------------------------------
+dc vstep_z -5m 5m 5m
+let gain = (v(w)[2] - v(w)[0]) / 10m
+set beta_z = "$&gain"
+dc vstep_n -5m 5m 5m
+let gain = -(v(w)[2] - v(w)[0]) / 10m
+set beta_n = "$&gain"
+dc vstep_p -5m 5m 5m
+let gain = (v(w)[2] - v(w)[0]) / 10m
+set beta_p = "$&gain"
+
+*-------------------------------------------------------------------------------
+* Open-loop gain from z - n, w_sense held at the analog ground
+*-------------------------------------------------------------------------------
+alterparam r_sense=1G
+alterparam c_sense=1
+alterparam ac_z=0.5
+alterparam ac_n=-0.5
+reset
+ac dec 20 1 3G
+let open_loop = v(w) / (v(z) - v(n))
+let open_db = db(open_loop)
+let gain = open_db[0]
+set a0_db = "$&gain"
+let ugf = -1
+meas ac ugf when open_db=0 fall=1
+if ugf lt 0
+  set ran = 0
+end
+let gain = ugf / 1e6
+set ugf_mhz = "$&gain"
+
+*-------------------------------------------------------------------------------
+* Excess delay of W/Z with n and w_sense on w
+*-------------------------------------------------------------------------------
+* W/Z is taken as a one-pole response at its own -3 dB frequency f3 times a
+* pure delay, so delay_ns = -(phase(W/Z) + atan(f / f3)) / (2 pi f) at 10 MHz.
+alterparam r_sense=1m
+alterparam c_sense=1f
+alterparam r_n=1e12
+alterparam r_nw=1m
+alterparam ac_z=1
+alterparam ac_n=0
+reset
+ac dec 40 100k 3G
+let response = v(w) / v(z)
+let response_db = db(response)
+let response_rad = cph(response)
+let corner_db = response_db[0] - 3.0103
+let f3 = -1
+let phase_10m = 1
+meas ac f3 when response_db=corner_db fall=1
+meas ac phase_10m find response_rad at=10Meg
+if f3 lt 0
+  set ran = 0
+end
+if phase_10m gt 0
+  set ran = 0
+end
+let delay_ns = -(phase_10m + atan(10Meg / f3)) / (2 * pi * 10Meg) * 1e9
+
+if $ran = 1
+  echo "beta_z = $beta_z"
+  echo "beta_n = $beta_n"
+  echo "beta_p = $beta_p"
+  echo "a0_db = $a0_db"
+  echo "ugf_mhz = $ugf_mhz"
+  echo "delay_ns = $&delay_ns"
+else
+  echo "error: a measure of the dda bench did not run"
+end
+.endc
+.end

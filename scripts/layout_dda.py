@@ -1,0 +1,496 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# layout_dda.py  draws the dda from the kit's PCells
+# ------------------------------------------------------------------------------
+"""Draw the dda: python3 scripts/layout_dda.py build/gds/dda.gds
+
+The script also writes doc/layout_dda.png.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KLAYOUT = Path(os.environ.get("KLAYOUT_PATH")
+               or Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout")
+sys.path += [str(KLAYOUT / "python"), str(KLAYOUT / "python/pycell4klayout-api/source/python")]
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+PNG = ROOT / "doc" / "layout_dda.png"
+
+# ------------------------------------------------------------------------------
+# Devices and counts, as in netlist/dda.spice
+# ------------------------------------------------------------------------------
+#          kind      parameters
+PAIR   = ("nmos",   {"w": "12u",   "l": "0.13u",  "ng": "6"})
+TAIL   = ("nmos",   {"w": "10u",   "l": "1u",     "ng": "2"})
+CASC   = ("nmos",   {"w": "10u",   "l": "0.5u",   "ng": "2"})
+MIRROR = ("pmos",   {"w": "13u",   "l": "0.25u",  "ng": "4"})
+DRIVE  = ("pmos",   {"w": "8u",    "l": "0.15u",  "ng": "2"})
+NULL   = ("rppd",   {"w": "1u",    "l": "9u",     "b": "0"})
+SHIFT  = ("rppd",   {"w": "0.5u",  "l": "40u",    "b": "0"})
+MILLER = ("cmim",   {"w": "12.2u", "l": "12.2u"})
+
+PAIR_UNITS   = 4    # a side, four sides
+TAIL_UNITS   = 2    # a tail
+MIRROR_UNITS = 2    # diode, and as many loads
+DRIVE_UNITS  = 23
+SINK_UNITS   = 15   # sink and cascode each
+
+# ------------------------------------------------------------------------------
+# Layers and wiring rules, um
+# ------------------------------------------------------------------------------
+LAYERS = {
+    "Activ":      (1, 0),
+    "GatPoly":    (5, 0),
+    "Cont":       (6, 0),
+    "Metal1":     (8, 0),
+    "Via1":       (19, 0),
+    "Metal2":     (10, 0),
+    "Metal2.pin": (10, 2),
+    "Via2":       (29, 0),
+    "Metal3":     (30, 0),
+    "Metal3.pin": (30, 2),
+    "Via3":       (49, 0),
+    "Metal4":     (50, 0),
+    "Via4":       (66, 0),
+    "Metal5":     (67, 0),
+    "TopVia1":    (125, 0),
+    "TopMetal1":  (126, 0),
+    "NWell":      (31, 0),
+    "pSD":        (14, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+CUTS   = ["Via1", "Via2", "Via3", "Via4"]
+
+GAP        = 0.50  # Activ to Activ in a row
+RAIL_GAP   = 0.70  # Activ to tap Activ
+RAIL       = 1.00  # tap width
+EDGE       = 0.85  # Activ edge to the nearest channel track
+PITCH      = 0.52  # track pitch, Metal2 tracks and Metal3 lines
+WIRE       = 0.29  # track and line width, as wide as a pad so that pads leave no notch
+OVER_FIRST = 0.25  # first track over a device, from its gate side
+VIA        = 0.19
+PAD        = 0.29  # metal round a via on a track or strip
+STACK_PAD  = 0.40  # metal round a via in a stack, for the least area
+STUB       = 0.20
+BUS        = 1.00
+WELL       = 1.00  # NWell beyond the PMOS rows, over the ntap cells' own
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell("dda")
+        self.layer = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
+        self.devices = {}
+        self.tracks = {}   # (net, y): x of every via on a Metal2 track
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.layer[layer]).insert(
+            db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, text, x, y, size=0.6):
+        self.square(layer, x, y, size)
+        self.top.shapes(self.layer[layer]).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+
+    def via(self, level, x, y, pad=PAD):
+        """Via<level> from Metal<level> to Metal<level+1>."""
+        self.square(CUTS[level - 1], x, y, VIA)
+        self.square(METALS[level - 1], x, y, pad)
+        self.square(METALS[level], x, y, pad)
+
+    def stack(self, x, y, low, high):
+        for level in range(low, high):
+            self.via(level, x, y, STACK_PAD)
+
+    def pcell(self, kind, params):
+        key = (kind, tuple(sorted(params.items())))
+        if key not in self.devices:
+            cell = self.layout.create_cell(kind, "SG13_dev", params)
+            self.devices[key] = (cell, self.geometry(cell))
+        return self.devices[key]
+
+    def geometry(self, cell):
+        def boxes(name):
+            region = db.Region(cell.begin_shapes_rec(self.layer[name])).merged()
+            return sorted((polygon.bbox() for polygon in region.each()), key=lambda box: box.left)
+        to_um = self.layout.dbu
+        activ = boxes("Activ")
+        return {
+            "width": activ[0].width() * to_um if activ else 0.0,
+            "height": activ[0].height() * to_um if activ else 0.0,
+            "strips": [box.center().x * to_um for box in boxes("Metal1")],
+            "fingers": [(box.left * to_um, box.right * to_um) for box in boxes("GatPoly")],
+        }
+
+    def place(self, cell, x, y, flip=False, rotate=False):
+        if flip:
+            trans = db.Trans(db.Trans.M0, nm(x), nm(y))
+        else:
+            trans = db.Trans(1 if rotate else 0, False, nm(x), nm(y))
+        self.top.insert(db.CellInstArray(cell.cell_index(), trans))
+
+    def track(self, net, y, x):
+        self.tracks.setdefault((net, round(y, 3)), []).append(x)
+
+
+# ------------------------------------------------------------------------------
+# Rows
+# ------------------------------------------------------------------------------
+# A row stands on its base, the Activ edge on its gate side, and a lower row
+# of a pair is flipped, so that both rows face one channel. A slot is (device,
+# drain, gate, source), or (device, None) for a dummy tied to the rail. Even
+# Metal1 strips are sources and odd ones drains, so a two-finger drain is the
+# single middle strip.
+class Row:
+    def __init__(self, drawing, slots, x, rail, over):
+        self.drawing, self.slots, self.x, self.rail, self.over = drawing, slots, x, rail, over
+        shapes = [drawing.pcell(*slot[0])[1] for slot in slots]
+        self.pitch = max(shape["width"] for shape in shapes) + GAP
+        self.height = max(shape["height"] for shape in shapes)
+        self.right = x + len(slots) * self.pitch - GAP
+        self.base, self.flip = 0.0, False
+
+    def y(self, v):
+        return self.base - v if self.flip else self.base + v
+
+    def box(self, layer, x1, v1, x2, v2):
+        self.drawing.box(layer, x1, self.y(v1), x2, self.y(v2))
+
+    def draw(self, base, flip, channel):
+        self.base, self.flip = base, flip
+        drawing = self.drawing
+        rail_v = self.height + RAIL_GAP + RAIL / 2
+        levels = {}
+        for index, slot in enumerate(self.slots):
+            (kind, params), nets = slot[0], slot[1:]
+            cell, shape = drawing.pcell(kind, params)
+            x = self.x + index * self.pitch
+            drawing.place(cell, x, base, flip=flip)
+            dummy = nets[0] is None
+            drain, gate, source = (self.rail,) * 3 if dummy else nets
+            strips = [x + strip for strip in shape["strips"]]
+            fingers = [(x + left, x + right) for left, right in shape["fingers"]]
+
+            # gate strap with one contact a finger
+            left, right = fingers[0][0] - 0.10, fingers[-1][1] + 0.10
+            self.box("GatPoly", left, -0.50, right, -0.13)
+            for finger_left, finger_right in fingers:
+                centre = (finger_left + finger_right) / 2
+                self.box("Cont", centre - 0.08, -0.42, centre + 0.08, -0.26)
+            if dummy:
+                left, right = strips[0] - 0.08, strips[-1] + 0.08
+            self.box("Metal1", left, -0.47, right, -0.21)
+
+            for number, strip in enumerate(strips):
+                net = source if number % 2 == 0 else drain
+                if net == self.rail:
+                    self.box("Metal1", strip - 0.08, -0.21 if dummy else self.height - 0.10, strip + 0.08, rail_v)
+                else:
+                    level = self.y(self.over[net])
+                    drawing.via(1, strip, level)
+                    drawing.track(net, level, strip)
+                    levels[net] = level
+            if dummy:
+                continue
+
+            # gate to its channel track, or by a Metal2 jog to a track over the row
+            finger = fingers[0] if flip else fingers[-1]
+            gate_x = (finger[0] + finger[1]) / 2
+            if gate in channel:
+                drawing.box("Metal1", gate_x - STUB / 2, self.y(-0.34), gate_x + STUB / 2, channel[gate])
+                drawing.via(1, gate_x, channel[gate])
+                drawing.track(gate, channel[gate], gate_x)
+            else:
+                # the jog runs up a drain strip, because no Metal2 fits between two strip pads
+                gate_x = strips[-2]
+                level = self.y(self.over[gate])
+                drawing.via(1, gate_x, self.y(-0.34))
+                drawing.box("Metal2", gate_x - WIRE / 2, self.y(-0.34), gate_x + WIRE / 2, level)
+                drawing.track(gate, level, gate_x)
+
+        # one pSD over a PMOS row, because the devices' own leave notches
+        if self.slots[0][0][0] == "pmos":
+            self.box("pSD", self.x - 0.18, -0.30, self.right + 0.18, self.height + 0.30)
+        return levels
+
+
+def draw_rail(drawing, kind, y, x_left, x_right, buses):
+    """A tap rail centred on y, its Metal1 carried on to the supply buses."""
+    length = round(x_right - x_left + 1.0, 2)
+    tap, _ = drawing.pcell(kind, {"w": "1u", "l": f"{length}u"})
+    drawing.place(tap, x_left - 0.5 + length, y - RAIL / 2, rotate=True)
+    left = min([x_left - 0.5] + [bus - BUS / 2 for bus in buses])
+    right = max([x_left - 0.5 + length] + [bus + BUS / 2 for bus in buses])
+    drawing.box("Metal1", left, y - 0.40, right, y + 0.40)
+    for bus in buses:
+        for offset in (-0.25, 0.25):
+            drawing.via(1, bus + offset, y)
+
+
+def draw_pair(drawing, lower, upper, rail_y, channel_nets, rail_kind, extent, buses):
+    """Two rows on one gate channel, the lower one over the rail at rail_y.
+
+    Returns {net: [track levels]} and the centre of the new rail on top.
+    """
+    low_base = rail_y + RAIL / 2 + RAIL_GAP + lower.height
+    channel = {net: low_base + EDGE + index * PITCH for index, net in enumerate(channel_nets)}
+    high_base = low_base + 2 * EDGE + (len(channel_nets) - 1) * PITCH
+    levels = {net: [level] for net, level in channel.items()}
+    for row, base, flip in ((lower, low_base, True), (upper, high_base, False)):
+        for net, level in row.draw(base, flip, channel).items():
+            levels.setdefault(net, []).append(level)
+    top_rail = high_base + upper.height + RAIL_GAP + RAIL / 2
+    draw_rail(drawing, rail_kind, top_rail, *extent, buses)
+    return levels, top_rail, high_base
+
+
+def merge(*maps):
+    merged = {}
+    for mapping in maps:
+        for net, levels in mapping.items():
+            merged.setdefault(net, []).extend(levels)
+    return merged
+
+
+def centred(slots, pitch, x_left, x_right):
+    return (x_left + x_right) / 2 - (len(slots) * pitch - GAP) / 2
+
+
+def dummy(device):
+    return (device, None)
+
+
+# ------------------------------------------------------------------------------
+# First stage: tails, both input pairs, PMOS mirror
+# ------------------------------------------------------------------------------
+# Each input row holds two units of every side at mirrored columns, and the
+# second row swaps neighbours, so that the four sides share one centroid.
+SIDES = {"z": ("stage1", "z", "tail_zn"), "n": ("mirror", "n", "tail_zn"),
+         "p": ("stage1", "p", "tail_pw"), "w": ("mirror", "w_sense", "tail_pw")}
+UPPER_ORDER = ["z", "n", "p", "w", "w", "p", "n", "z"]
+LOWER_ORDER = ["n", "z", "w", "p", "p", "w", "z", "n"]
+
+PAIR_OVER   = {"stage1": OVER_FIRST, "mirror": OVER_FIRST + PITCH,
+               "tail_zn": OVER_FIRST + 2 * PITCH, "tail_pw": OVER_FIRST + 3 * PITCH}
+TAIL_OVER   = {"tail_zn": OVER_FIRST + PITCH, "tail_pw": OVER_FIRST + 3 * PITCH}
+MIRROR_OVER = {"mirror": OVER_FIRST, "stage1": OVER_FIRST + 2 * PITCH}
+
+
+def first_stage(drawing, x, buses):
+    for name in SIDES:
+        assert UPPER_ORDER.count(name) + LOWER_ORDER.count(name) == PAIR_UNITS
+
+    def input_row(order):
+        return Row(drawing, [dummy(PAIR)] + [(PAIR, *SIDES[name]) for name in order] + [dummy(PAIR)],
+                   x, "vss", PAIR_OVER)
+
+    lower, upper = input_row(LOWER_ORDER), input_row(UPPER_ORDER)
+    extent = (x, lower.right)
+    zn, pw = (TAIL, "tail_zn", "bias", "vss"), (TAIL, "tail_pw", "bias", "vss")
+    half = TAIL_UNITS // 2
+    tail_slots = [dummy(TAIL)] + [zn] * half + [pw] * TAIL_UNITS + [zn] * half + [dummy(TAIL)]
+    tail_pitch = Row(drawing, tail_slots, 0.0, "vss", TAIL_OVER).pitch
+    tails = Row(drawing, tail_slots, centred(tail_slots, tail_pitch, *extent), "vss", TAIL_OVER)
+
+    diode, load = (MIRROR, "mirror", "mirror", "vdd"), (MIRROR, "stage1", "mirror", "vdd")
+    half = MIRROR_UNITS // 2
+    mirror_slots = ([dummy(MIRROR)] + [diode] * half + [load] * MIRROR_UNITS
+                    + [diode] * (MIRROR_UNITS - half) + [dummy(MIRROR)])
+    mirror_pitch = Row(drawing, mirror_slots, 0.0, "vdd", MIRROR_OVER).pitch
+    mirror = Row(drawing, mirror_slots, centred(mirror_slots, mirror_pitch, *extent), "vdd", MIRROR_OVER)
+
+    inputs = ["z", "n", "p", "w_sense"]
+    levels_tb, rail_ab, _ = draw_pair(drawing, tails, lower, RAIL / 2, ["bias"] + inputs, "ptap1",
+                                      extent, buses["vss"])
+    levels_am, rail_top, mirror_base = draw_pair(drawing, upper, mirror, rail_ab, inputs, "ntap1",
+                                                 extent, buses["vdd"])
+    drawing.box("NWell", extent[0] - WELL, mirror_base - 0.31 - 0.20,
+                extent[1] + WELL, rail_top + RAIL / 2 + 0.50)
+    return merge(levels_tb, levels_am), extent, (rail_ab, rail_top)
+
+
+# ------------------------------------------------------------------------------
+# Second stage: sinks under their cascodes, drive PMOS
+# ------------------------------------------------------------------------------
+# The bias diode and its cascode take one sink column, so the 15 sinks and
+# their cascodes fill two rows of eight each.
+SINK_OVER  = {"sink_mid": OVER_FIRST + PITCH, "bias_mid": OVER_FIRST + 3 * PITCH}
+CASC_OVER  = {"w": OVER_FIRST, "bias": OVER_FIRST + PITCH,
+              "sink_mid": OVER_FIRST + 3 * PITCH, "bias_mid": OVER_FIRST + 4 * PITCH}
+DRIVE_OVER = {"w": OVER_FIRST + 3 * PITCH}
+BIAS_SLOT  = 4
+
+
+def second_stage(drawing, x, buses):
+    sink, casc = (TAIL, "sink_mid", "bias", "vss"), (CASC, "w", "ib", "sink_mid")
+    columns = (SINK_UNITS + 1) // 2
+
+    def with_bias(unit, bias_unit):
+        units = [unit] * (columns - 1)
+        units.insert(BIAS_SLOT - 1, bias_unit)
+        return [dummy(unit[0])] + units + [dummy(unit[0])]
+
+    sinks_low = Row(drawing, [dummy(TAIL)] + [sink] * columns + [dummy(TAIL)], x, "vss", SINK_OVER)
+    sinks_high = Row(drawing, with_bias(sink, (TAIL, "bias_mid", "bias", "vss")), x, "vss", SINK_OVER)
+    extent = (x, sinks_low.right)
+    casc_slots = with_bias(casc, (CASC, "bias", "ib", "bias_mid"))
+    cascs_low = Row(drawing, casc_slots, x, "vss", CASC_OVER)
+    cascs_high = Row(drawing, [dummy(CASC)] + [casc] * columns + [dummy(CASC)], x, "vss", CASC_OVER)
+
+    drive = (DRIVE, "w", "stage1", "vdd")
+    per_row = (DRIVE_UNITS + 1) // 2
+    drives_low = Row(drawing, [dummy(DRIVE)] + [drive] * per_row + [dummy(DRIVE)], x, "vdd", DRIVE_OVER)
+    drives_high = Row(drawing, [dummy(DRIVE)] + [drive] * (DRIVE_UNITS - per_row)
+                      + [dummy(DRIVE)] * (1 + 2 * per_row - DRIVE_UNITS), x, "vdd", DRIVE_OVER)
+    drive_extent = (x, drives_low.right)
+
+    levels_s, rail_sc, _ = draw_pair(drawing, sinks_low, sinks_high, RAIL / 2, ["bias"], "ptap1",
+                                     extent, buses["vss"])
+    levels_c, rail_cd, _ = draw_pair(drawing, cascs_low, cascs_high, rail_sc, ["ib"], "ptap1",
+                                     extent, buses["vss"])
+    rail_well = rail_cd + RAIL + 1.30
+    draw_rail(drawing, "ntap1", rail_well, *drive_extent, buses["vdd"][1:])
+    levels_d, rail_top, _ = draw_pair(drawing, drives_low, drives_high, rail_well, ["stage1"], "ntap1",
+                                      drive_extent, buses["vdd"])
+    drawing.box("NWell", x - WELL, rail_well - RAIL / 2 - 0.50,
+                drive_extent[1] + WELL, rail_top + RAIL / 2 + 0.50)
+    return merge(levels_s, levels_c, levels_d), extent, (rail_sc, rail_cd, rail_well, rail_top)
+
+
+# ------------------------------------------------------------------------------
+# Metal3 lines
+# ------------------------------------------------------------------------------
+def draw_line(drawing, net, x, levels, label=False):
+    """A Metal3 line at x, tapping the net's tracks at every level."""
+    for level in levels:
+        drawing.via(2, x, level)
+        drawing.track(net, level, x)
+    drawing.box("Metal3", x - WIRE / 2, min(levels) - PAD / 2, x + WIRE / 2, max(levels) + PAD / 2)
+    if label:
+        drawing.label("Metal3.pin", net, x, min(levels), WIRE)
+
+
+def draw_tracks(drawing):
+    for (net, y), xs in drawing.tracks.items():
+        drawing.box("Metal2", min(xs) - PAD / 2, y - WIRE / 2, max(xs) + PAD / 2, y + WIRE / 2)
+
+
+# ------------------------------------------------------------------------------
+# Block
+# ------------------------------------------------------------------------------
+def build(drawing):
+    left_bus = -2.0 - BUS / 2
+    first_width = 10 * (drawing.pcell(*PAIR)[1]["width"] + GAP) - GAP
+    shift_x = first_width + 2.0
+    second_x = shift_x + 4.0
+    second_width = 10 * (drawing.pcell(*TAIL)[1]["width"] + GAP) - GAP
+    right_bus = second_x + second_width + 2.0 + BUS / 2
+    buses = {"vss": [left_bus, right_bus], "vdd": [left_bus, right_bus]}
+
+    draw_rail(drawing, "ptap1", RAIL / 2, 0.0, second_x + second_width, [left_bus, right_bus])
+    first, first_extent, (rail_ab, rail_mirror) = first_stage(
+        drawing, 0.0, {"vss": [left_bus], "vdd": [left_bus]})
+    second, second_extent, (rail_sc, rail_cd, rail_well, rail_top) = second_stage(
+        drawing, second_x, {"vss": [right_bus], "vdd": [left_bus, right_bus]})
+
+    # supply buses
+    for x, bottom, top, net in ((left_bus, 0.0, rail_ab, "vss"), (left_bus, rail_mirror, rail_top, "vdd"),
+                                (right_bus, 0.0, rail_cd, "vss"), (right_bus, rail_well, rail_top, "vdd")):
+        drawing.box("Metal2", x - BUS / 2, bottom - 0.5, x + BUS / 2, top + 0.5)
+    drawing.label("Metal2.pin", "vss", left_bus, 0.5, BUS)
+    drawing.label("Metal2.pin", "vdd", left_bus, rail_top, BUS)
+
+    # first-stage lines at the centre of the input rows
+    centre = first_width / 2
+    names = ["tail_zn", "z", "n", "stage1", "mirror", "p", "w_sense", "tail_pw"]
+    stage1_level = second["stage1"][0]
+    for index, net in enumerate(names):
+        x = centre + (index - (len(names) - 1) / 2) * PITCH
+        levels = first[net] + ([stage1_level] if net == "stage1" else [])
+        draw_line(drawing, net, x, levels, label=net in ("z", "n", "p", "w_sense"))
+
+    # second-stage lines near its left edge; bias_mid over the bias column
+    bias_level = first["bias"][0]
+    assert bias_level in second["bias"]
+    shift_top = bias_level + SHIFT_LENGTH + 0.56
+    drive_w = min(level for level in second["w"] if rail_well < level < rail_top)
+    for index, net in enumerate(["w", "ib", "sink_mid", "bias"]):
+        x = second_x + 0.6 + index * PITCH
+        levels = second[net] + ([shift_top] if net == "ib" else [])
+        draw_line(drawing, net, x, levels, label=net in ("w", "ib"))
+    casc_pitch = drawing.pcell(*CASC)[1]["width"] + GAP
+    draw_line(drawing, "bias_mid", second_x + (BIAS_SLOT + 1) * casc_pitch + 0.3, second["bias_mid"])
+
+    # level shift rppd between the columns, bias end on the bias track
+    shift, _ = drawing.pcell(*SHIFT)
+    drawing.place(shift, shift_x, bias_level + 0.28)
+    drawing.via(1, shift_x + 0.25, bias_level)
+    drawing.track("bias", bias_level, shift_x + 0.25)
+    drawing.via(1, shift_x + 0.25, shift_top)
+    drawing.track("ib", shift_top, shift_x + 0.25)
+
+    # nulling rppd, stage1 end on the drive gate track
+    null_x = centre + 2.5
+    null, _ = drawing.pcell(*NULL)
+    null_bottom = stage1_level - NULL_LENGTH - 0.56
+    drawing.place(null, null_x, null_bottom + 0.28)
+    drawing.via(1, null_x + 0.5, stage1_level)
+    drawing.track("stage1", stage1_level, null_x + 0.5)
+
+    # Miller capacitor: top plate by TopMetal1 to the rppd, bottom plate by a
+    # Metal5 tab to the drive drain track
+    cap, _ = drawing.pcell(*MILLER)
+    cap_x, cap_y = null_x + 4.0, stage1_level - 1.0 - MILLER_SIDE
+    drawing.place(cap, cap_x, cap_y)
+    via_x = null_x + 0.5
+    drawing.stack(via_x, null_bottom, 1, 5)
+    drawing.square("Metal5", via_x, null_bottom, 1.0)
+    drawing.square("TopVia1", via_x, null_bottom, 0.42)
+    drawing.box("TopMetal1", via_x - 0.82, null_bottom - 0.82, cap_x + 2.0, null_bottom + 0.82)
+    tab_x = second_x - 1.0
+    drawing.box("Metal5", cap_x + MILLER_SIDE, drive_w - 0.30, tab_x + 0.30, drive_w + 0.30)
+    drawing.stack(tab_x, drive_w, 2, 5)
+    drawing.track("w", drive_w, tab_x)
+
+    draw_tracks(drawing)
+    return drawing
+
+
+SHIFT_LENGTH = float(SHIFT[1]["l"].rstrip("u"))
+NULL_LENGTH  = float(NULL[1]["l"].rstrip("u"))
+MILLER_SIDE  = float(MILLER[1]["l"].rstrip("u"))
+
+
+# ------------------------------------------------------------------------------
+# Picture
+# ------------------------------------------------------------------------------
+def picture(path, target):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(str(path), True)
+    view.load_layer_props(str(KLAYOUT / "tech" / "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    target.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(target), 900, 700)
+
+
+if __name__ == "__main__":
+    output = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "gds" / "dda.gds"
+    output.parent.mkdir(parents=True, exist_ok=True)
+    drawing = build(Drawing())
+    drawing.layout.write(str(output))
+    picture(output, PNG)
