@@ -283,8 +283,8 @@ SIDES = {"z": ("stage1", "z", "tail_zn"), "n": ("mirror", "n", "tail_zn"),
 UPPER_ORDER = ["z", "n", "p", "w", "w", "p", "n", "z"]
 LOWER_ORDER = ["n", "z", "w", "p", "p", "w", "z", "n"]
 
-PAIR_OVER   = {"stage1": OVER_FIRST, "mirror": OVER_FIRST + PITCH,
-               "tail_zn": OVER_FIRST + 2 * PITCH, "tail_pw": OVER_FIRST + 3 * PITCH}
+PAIR_OVER   = {"mirror": OVER_FIRST, "tail_zn": OVER_FIRST + PITCH,
+               "tail_pw": OVER_FIRST + 2 * PITCH, "stage1": OVER_FIRST + 3 * PITCH}
 TAIL_OVER   = {"tail_zn": OVER_FIRST + PITCH, "tail_pw": OVER_FIRST + 3 * PITCH}
 MIRROR_OVER = {"mirror": OVER_FIRST, "stage1": OVER_FIRST + 2 * PITCH}
 
@@ -415,7 +415,7 @@ def build(drawing):
 
     # first-stage lines at the centre of the input rows
     centre = first_width / 2
-    names = ["tail_zn", "z", "n", "stage1", "mirror", "p", "w_sense", "tail_pw"]
+    names = ["tail_zn", "stage1", "z", "n", "p", "w_sense", "mirror", "tail_pw"]
     stage1_level = second["stage1"][0]
     for index, net in enumerate(names):
         x = centre + (index - (len(names) - 1) / 2) * PITCH
