@@ -8,7 +8,10 @@ The script also writes doc/layout_dda.png.
 """
 
 import os
+import re
+import struct
 import sys
+import zlib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,21 +26,56 @@ PNG = ROOT / "doc" / "layout_dda.png"
 # ------------------------------------------------------------------------------
 # Devices and counts, as in netlist/dda.spice
 # ------------------------------------------------------------------------------
-#          kind      parameters
-PAIR   = ("nmos",   {"w": "12u",   "l": "0.13u",  "ng": "6"})
-TAIL   = ("nmos",   {"w": "10u",   "l": "1u",     "ng": "2"})
-CASC   = ("nmos",   {"w": "10u",   "l": "0.5u",   "ng": "2"})
-MIRROR = ("pmos",   {"w": "13u",   "l": "0.25u",  "ng": "4"})
-DRIVE  = ("pmos",   {"w": "8u",    "l": "0.15u",  "ng": "2"})
-NULL   = ("rppd",   {"w": "1u",    "l": "9u",     "b": "0"})
-SHIFT  = ("rppd",   {"w": "0.5u",  "l": "40u",    "b": "0"})
-MILLER = ("cmim",   {"w": "12.2u", "l": "12.2u"})
+#            kind    w        l        fingers  units
+DEVICES = {
+    "pair":   ("nmos", "12u",   "0.13u",  6,       4),    # a side, four sides
+    "tail":   ("nmos", "10u",   "1u",     2,       2),    # a tail
+    "sink":   ("nmos", "10u",   "1u",     2,       15),   # and the bias diode
+    "casc":   ("nmos", "10u",   "0.5u",   2,       15),   # and the bias cascode
+    "mirror": ("pmos", "13u",   "0.25u",  4,       2),    # diodes, and as many loads
+    "drive":  ("pmos", "8u",    "0.15u",  2,       23),
+    "null":   ("rppd", "1u",    "9u",     None,    1),
+    "shift":  ("rppd", "0.5u",  "40u",    None,    1),
+    "miller": ("cmim", "12.2u", "12.2u",  None,    1),
+}
 
-PAIR_UNITS   = 4    # a side, four sides
-TAIL_UNITS   = 2    # a tail
-MIRROR_UNITS = 2    # diode, and as many loads
-DRIVE_UNITS  = 23
-SINK_UNITS   = 15   # sink and cascode each
+
+def device(name):
+    kind, width, length, fingers, _ = DEVICES[name]
+    params = {"w": width, "l": length}
+    if fingers:
+        params["ng"] = str(fingers)
+    if kind == "rppd":
+        params["b"] = "0"
+    return kind, params
+
+
+def microns(name, key):
+    return float(device(name)[1][key].rstrip("u"))
+
+
+UNITS = {name: row[4] for name, row in DEVICES.items()}
+
+# netlist groups (X<group>_<index>) drawn by each table entry
+GROUPS = {"pair": ["z", "n", "p", "w"], "tail": ["tail_zn", "tail_pw"], "sink": ["sink"],
+          "casc": ["sink_casc"], "mirror": ["mirror", "load"], "drive": ["drive"]}
+
+
+def check_table():
+    """The table must agree with the netlist in sizes and unit counts."""
+    found = {}
+    for line in (ROOT / "netlist" / "dda.spice").read_text().splitlines():
+        match = re.match(r"X([a-z_]+?)_([0-9]+)\s.*w=(\S+)\s+l=(\S+)\s+ng=(\S+)", line)
+        if match:
+            group, _, width, length, fingers = match.groups()
+            found.setdefault(group, []).append((width, length, int(fingers)))
+    for name, groups in GROUPS.items():
+        _, width, length, fingers, units = DEVICES[name]
+        for group in groups:
+            assert found.get(group) == [(width, length, fingers)] * units, f"{name} differs from X{group}"
+PAIR, TAIL, SINK, CASC = device("pair"), device("tail"), device("sink"), device("casc")
+MIRROR, DRIVE = device("mirror"), device("drive")
+NULL, SHIFT, MILLER = device("null"), device("shift"), device("miller")
 
 # ------------------------------------------------------------------------------
 # Layers and wiring rules, um
@@ -78,6 +116,8 @@ STACK_PAD  = 0.40  # metal round a via in a stack, for the least area
 STUB       = 0.20
 BUS        = 1.00
 WELL       = 1.00  # NWell beyond the PMOS rows, over the ntap cells' own
+RPPD_END   = 0.28  # rppd body end to the centre of its contact
+TOP_PAD    = 1.64  # TopMetal1 round the TopVia1
 
 
 def nm(value):
@@ -291,7 +331,7 @@ MIRROR_OVER = {"mirror": OVER_FIRST, "stage1": OVER_FIRST + 2 * PITCH}
 
 def first_stage(drawing, x, buses):
     for name in SIDES:
-        assert UPPER_ORDER.count(name) + LOWER_ORDER.count(name) == PAIR_UNITS
+        assert UPPER_ORDER.count(name) + LOWER_ORDER.count(name) == UNITS["pair"]
 
     def input_row(order):
         return Row(drawing, [dummy(PAIR)] + [(PAIR, *SIDES[name]) for name in order] + [dummy(PAIR)],
@@ -300,15 +340,15 @@ def first_stage(drawing, x, buses):
     lower, upper = input_row(LOWER_ORDER), input_row(UPPER_ORDER)
     extent = (x, lower.right)
     zn, pw = (TAIL, "tail_zn", "bias", "vss"), (TAIL, "tail_pw", "bias", "vss")
-    half = TAIL_UNITS // 2
-    tail_slots = [dummy(TAIL)] + [zn] * half + [pw] * TAIL_UNITS + [zn] * half + [dummy(TAIL)]
+    half = UNITS["tail"] // 2
+    tail_slots = [dummy(TAIL)] + [zn] * half + [pw] * UNITS["tail"] + [zn] * half + [dummy(TAIL)]
     tail_pitch = Row(drawing, tail_slots, 0.0, "vss", TAIL_OVER).pitch
     tails = Row(drawing, tail_slots, centred(tail_slots, tail_pitch, *extent), "vss", TAIL_OVER)
 
     diode, load = (MIRROR, "mirror", "mirror", "vdd"), (MIRROR, "stage1", "mirror", "vdd")
-    half = MIRROR_UNITS // 2
-    mirror_slots = ([dummy(MIRROR)] + [diode] * half + [load] * MIRROR_UNITS
-                    + [diode] * (MIRROR_UNITS - half) + [dummy(MIRROR)])
+    half = UNITS["mirror"] // 2
+    mirror_slots = ([dummy(MIRROR)] + [diode] * half + [load] * UNITS["mirror"]
+                    + [diode] * (UNITS["mirror"] - half) + [dummy(MIRROR)])
     mirror_pitch = Row(drawing, mirror_slots, 0.0, "vdd", MIRROR_OVER).pitch
     mirror = Row(drawing, mirror_slots, centred(mirror_slots, mirror_pitch, *extent), "vdd", MIRROR_OVER)
 
@@ -319,7 +359,7 @@ def first_stage(drawing, x, buses):
                                                  extent, buses["vdd"])
     drawing.box("NWell", extent[0] - WELL, mirror_base - 0.31 - 0.20,
                 extent[1] + WELL, rail_top + RAIL / 2 + 0.50)
-    return merge(levels_tb, levels_am), extent, (rail_ab, rail_top)
+    return merge(levels_tb, levels_am), (rail_ab, rail_top)
 
 
 # ------------------------------------------------------------------------------
@@ -335,26 +375,26 @@ BIAS_SLOT  = 4
 
 
 def second_stage(drawing, x, buses):
-    sink, casc = (TAIL, "sink_mid", "bias", "vss"), (CASC, "w", "ib", "sink_mid")
-    columns = (SINK_UNITS + 1) // 2
+    sink, casc = (SINK, "sink_mid", "bias", "vss"), (CASC, "w", "ib", "sink_mid")
+    columns = sink_columns()
 
     def with_bias(unit, bias_unit):
         units = [unit] * (columns - 1)
         units.insert(BIAS_SLOT - 1, bias_unit)
         return [dummy(unit[0])] + units + [dummy(unit[0])]
 
-    sinks_low = Row(drawing, [dummy(TAIL)] + [sink] * columns + [dummy(TAIL)], x, "vss", SINK_OVER)
-    sinks_high = Row(drawing, with_bias(sink, (TAIL, "bias_mid", "bias", "vss")), x, "vss", SINK_OVER)
+    sinks_low = Row(drawing, [dummy(SINK)] + [sink] * columns + [dummy(SINK)], x, "vss", SINK_OVER)
+    sinks_high = Row(drawing, with_bias(sink, (SINK, "bias_mid", "bias", "vss")), x, "vss", SINK_OVER)
     extent = (x, sinks_low.right)
     casc_slots = with_bias(casc, (CASC, "bias", "ib", "bias_mid"))
     cascs_low = Row(drawing, casc_slots, x, "vss", CASC_OVER)
     cascs_high = Row(drawing, [dummy(CASC)] + [casc] * columns + [dummy(CASC)], x, "vss", CASC_OVER)
 
     drive = (DRIVE, "w", "stage1", "vdd")
-    per_row = (DRIVE_UNITS + 1) // 2
+    per_row = (UNITS["drive"] + 1) // 2
     drives_low = Row(drawing, [dummy(DRIVE)] + [drive] * per_row + [dummy(DRIVE)], x, "vdd", DRIVE_OVER)
-    drives_high = Row(drawing, [dummy(DRIVE)] + [drive] * (DRIVE_UNITS - per_row)
-                      + [dummy(DRIVE)] * (1 + 2 * per_row - DRIVE_UNITS), x, "vdd", DRIVE_OVER)
+    drives_high = Row(drawing, [dummy(DRIVE)] + [drive] * (UNITS["drive"] - per_row)
+                      + [dummy(DRIVE)] * (1 + 2 * per_row - UNITS["drive"]), x, "vdd", DRIVE_OVER)
     drive_extent = (x, drives_low.right)
 
     levels_s, rail_sc, _ = draw_pair(drawing, sinks_low, sinks_high, RAIL / 2, ["bias"], "ptap1",
@@ -367,7 +407,11 @@ def second_stage(drawing, x, buses):
                                       drive_extent, buses["vdd"])
     drawing.box("NWell", x - WELL, rail_well - RAIL / 2 - 0.50,
                 drive_extent[1] + WELL, rail_top + RAIL / 2 + 0.50)
-    return merge(levels_s, levels_c, levels_d), extent, (rail_sc, rail_cd, rail_well, rail_top)
+    return merge(levels_s, levels_c, levels_d), (rail_cd, rail_well, rail_top)
+
+
+def sink_columns():
+    return (UNITS["sink"] + 1) // 2
 
 
 # ------------------------------------------------------------------------------
@@ -393,17 +437,15 @@ def draw_tracks(drawing):
 # ------------------------------------------------------------------------------
 def build(drawing):
     left_bus = -2.0 - BUS / 2
-    first_width = 10 * (drawing.pcell(*PAIR)[1]["width"] + GAP) - GAP
+    first_width = Row(drawing, [dummy(PAIR)] * (len(UPPER_ORDER) + 2), 0.0, "vss", {}).right
     shift_x = first_width + 2.0
     second_x = shift_x + 4.0
-    second_width = 10 * (drawing.pcell(*TAIL)[1]["width"] + GAP) - GAP
+    second_width = Row(drawing, [dummy(SINK)] * (sink_columns() + 2), 0.0, "vss", {}).right
     right_bus = second_x + second_width + 2.0 + BUS / 2
-    buses = {"vss": [left_bus, right_bus], "vdd": [left_bus, right_bus]}
 
     draw_rail(drawing, "ptap1", RAIL / 2, 0.0, second_x + second_width, [left_bus, right_bus])
-    first, first_extent, (rail_ab, rail_mirror) = first_stage(
-        drawing, 0.0, {"vss": [left_bus], "vdd": [left_bus]})
-    second, second_extent, (rail_sc, rail_cd, rail_well, rail_top) = second_stage(
+    first, (rail_ab, rail_mirror) = first_stage(drawing, 0.0, {"vss": [left_bus], "vdd": [left_bus]})
+    second, (rail_cd, rail_well, rail_top) = second_stage(
         drawing, second_x, {"vss": [right_bus], "vdd": [left_bus, right_bus]})
 
     # supply buses
@@ -425,7 +467,7 @@ def build(drawing):
     # second-stage lines near its left edge; bias_mid over the bias column
     bias_level = first["bias"][0]
     assert bias_level in second["bias"]
-    shift_top = bias_level + SHIFT_LENGTH + 0.56
+    shift_top = bias_level + microns("shift", "l") + 2 * RPPD_END
     drive_w = min(level for level in second["w"] if rail_well < level < rail_top)
     for index, net in enumerate(["w", "ib", "sink_mid", "bias"]):
         x = second_x + 0.6 + index * PITCH
@@ -436,42 +478,40 @@ def build(drawing):
 
     # level shift rppd between the columns, bias end on the bias track
     shift, _ = drawing.pcell(*SHIFT)
-    drawing.place(shift, shift_x, bias_level + 0.28)
-    drawing.via(1, shift_x + 0.25, bias_level)
-    drawing.track("bias", bias_level, shift_x + 0.25)
-    drawing.via(1, shift_x + 0.25, shift_top)
-    drawing.track("ib", shift_top, shift_x + 0.25)
+    drawing.place(shift, shift_x, bias_level + RPPD_END)
+    shift_x += microns("shift", "w") / 2
+    drawing.via(1, shift_x, bias_level)
+    drawing.track("bias", bias_level, shift_x)
+    drawing.via(1, shift_x, shift_top)
+    drawing.track("ib", shift_top, shift_x)
 
     # nulling rppd, stage1 end on the drive gate track
     null_x = centre + 2.5
     null, _ = drawing.pcell(*NULL)
-    null_bottom = stage1_level - NULL_LENGTH - 0.56
-    drawing.place(null, null_x, null_bottom + 0.28)
-    drawing.via(1, null_x + 0.5, stage1_level)
-    drawing.track("stage1", stage1_level, null_x + 0.5)
+    null_bottom = stage1_level - microns("null", "l") - 2 * RPPD_END
+    drawing.place(null, null_x, null_bottom + RPPD_END)
+    null_x += microns("null", "w") / 2
+    drawing.via(1, null_x, stage1_level)
+    drawing.track("stage1", stage1_level, null_x)
 
     # Miller capacitor: top plate by TopMetal1 to the rppd, bottom plate by a
     # Metal5 tab to the drive drain track
     cap, _ = drawing.pcell(*MILLER)
-    cap_x, cap_y = null_x + 4.0, stage1_level - 1.0 - MILLER_SIDE
-    drawing.place(cap, cap_x, cap_y)
-    via_x = null_x + 0.5
-    drawing.stack(via_x, null_bottom, 1, 5)
-    drawing.square("Metal5", via_x, null_bottom, 1.0)
-    drawing.square("TopVia1", via_x, null_bottom, 0.42)
-    drawing.box("TopMetal1", via_x - 0.82, null_bottom - 0.82, cap_x + 2.0, null_bottom + 0.82)
+    side = microns("miller", "l")
+    cap_x = null_x + 3.5
+    drawing.place(cap, cap_x, stage1_level - 1.0 - side)
+    drawing.stack(null_x, null_bottom, 1, 5)
+    drawing.square("Metal5", null_x, null_bottom, 1.0)
+    drawing.square("TopVia1", null_x, null_bottom, 0.42)
+    drawing.box("TopMetal1", null_x - TOP_PAD / 2, null_bottom - TOP_PAD / 2,
+                cap_x + 2.0, null_bottom + TOP_PAD / 2)
     tab_x = second_x - 1.0
-    drawing.box("Metal5", cap_x + MILLER_SIDE, drive_w - 0.30, tab_x + 0.30, drive_w + 0.30)
+    drawing.box("Metal5", cap_x + side, drive_w - 0.30, tab_x + 0.30, drive_w + 0.30)
     drawing.stack(tab_x, drive_w, 2, 5)
     drawing.track("w", drive_w, tab_x)
 
     draw_tracks(drawing)
     return drawing
-
-
-SHIFT_LENGTH = float(SHIFT[1]["l"].rstrip("u"))
-NULL_LENGTH  = float(NULL[1]["l"].rstrip("u"))
-MILLER_SIDE  = float(MILLER[1]["l"].rstrip("u"))
 
 
 # ------------------------------------------------------------------------------
@@ -487,10 +527,17 @@ def picture(path, target):
     target.parent.mkdir(parents=True, exist_ok=True)
     view.save_image(str(target), 900, 700)
 
+    # a text chunk after IHDR names the generator
+    data = target.read_bytes()
+    text = b"Comment\0generated by scripts/layout_dda.py from build/gds/dda.gds"
+    chunk = struct.pack(">I", len(text)) + b"tEXt" + text + struct.pack(">I", zlib.crc32(b"tEXt" + text))
+    target.write_bytes(data[:33] + chunk + data[33:])
+
 
 if __name__ == "__main__":
     output = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "gds" / "dda.gds"
     output.parent.mkdir(parents=True, exist_ok=True)
+    check_table()
     drawing = build(Drawing())
     drawing.layout.write(str(output))
     picture(output, PNG)
