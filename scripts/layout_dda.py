@@ -368,8 +368,8 @@ def first_stage(drawing, x, buses):
 # The bias diode and its cascode take one sink column, so the 15 sinks and
 # their cascodes fill two rows of eight each.
 SINK_OVER  = {"sink_mid": OVER_FIRST + PITCH, "bias_mid": OVER_FIRST + 3 * PITCH}
-CASC_OVER  = {"w": OVER_FIRST, "bias": OVER_FIRST + PITCH,
-              "sink_mid": OVER_FIRST + 3 * PITCH, "bias_mid": OVER_FIRST + 4 * PITCH}
+CASC_OVER  = {"bias": OVER_FIRST, "sink_mid": OVER_FIRST + PITCH,
+              "bias_mid": OVER_FIRST + 2 * PITCH, "w": OVER_FIRST + 4 * PITCH}
 DRIVE_OVER = {"w": OVER_FIRST + 3 * PITCH}
 BIAS_SLOT  = 4
 
