@@ -401,6 +401,7 @@ def second_stage(drawing, x, buses):
                                      extent, buses["vss"])
     levels_c, rail_cd, _ = draw_pair(drawing, cascs_low, cascs_high, rail_sc, ["ib"], "ptap1",
                                      extent, buses["vss"])
+    # the lower ntap rail runs to the right bus only, clear of the nulling rppd
     rail_well = rail_cd + RAIL + 1.30
     draw_rail(drawing, "ntap1", rail_well, *drive_extent, buses["vdd"][1:])
     levels_d, rail_top, _ = draw_pair(drawing, drives_low, drives_high, rail_well, ["stage1"], "ntap1",
