@@ -75,19 +75,6 @@ Xdrive_20    w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0
 Xdrive_21    w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0.15u  ng=2
 Xdrive_22    w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0.15u  ng=2
 Xdrive_23    w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0.15u  ng=2
-Xdrive_24    w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0.15u  ng=2
-Xdrive_25    w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0.15u  ng=2
-Xdrive_26    w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0.15u  ng=2
-Xdrive_27    w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0.15u  ng=2
-Xdrive_28    w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0.15u  ng=2
-Xdrive_29    w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0.15u  ng=2
-Xdrive_30    w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0.15u  ng=2
-Xdrive_31    w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0.15u  ng=2
-Xdrive_32    w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0.15u  ng=2
-Xdrive_33    w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0.15u  ng=2
-Xdrive_34    w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0.15u  ng=2
-Xdrive_35    w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0.15u  ng=2
-Xdrive_36    w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0.15u  ng=2
 
 Xsink_casc_1 w          ib         sink_mid   vss    sg13_lv_nmos   w=10u    l=0.5u   ng=2       $ cascode, 15 x ib
 Xsink_casc_2 w          ib         sink_mid   vss    sg13_lv_nmos   w=10u    l=0.5u   ng=2

@@ -33,7 +33,7 @@ DEVICES = {
     "sink":   ("nmos", "10u",   "1u",     2,       15),   # and the bias diode
     "casc":   ("nmos", "10u",   "0.5u",   2,       15),   # and the bias cascode
     "mirror": ("pmos", "13u",   "0.25u",  4,       2),    # diodes, and as many loads
-    "drive":  ("pmos", "8u",    "0.15u",  2,       36),
+    "drive":  ("pmos", "8u",    "0.15u",  2,       23),
     "null":   ("rppd", "1u",    "9u",     None,    1),
     "shift":  ("rppd", "0.5u",  "40u",    None,    1),
     "miller": ("cmim", "12.2u", "12.2u",  None,    1),
