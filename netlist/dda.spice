@@ -50,8 +50,8 @@ Xload_2      stage1     mirror     vdd        vdd    sg13_lv_pmos   w=13u    l=0
 *-------------------------------------------------------------------------------
 * Second stage
 *-------------------------------------------------------------------------------
-* The 15-unit sink sets about 150 uA. The drive devices match the mirror
-* only in Vsg, so the sink current decides the stage1 level.
+* The 15-unit sink sets about 150 uA. The short drive devices need more Vsg
+* than the mirror, so stage1 sits about 20 mV under the mirror node.
 Xdrive_1     w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0.15u  ng=2       $ short and narrow, the stage1 gate area sets the second pole
 Xdrive_2     w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0.15u  ng=2
 Xdrive_3     w          stage1     vdd        vdd    sg13_lv_pmos   w=8u     l=0.15u  ng=2
