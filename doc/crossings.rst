@@ -27,7 +27,7 @@ analog ground, master current  0.75 V, 10 uA
 =============================  ==================
 
 The benches in the following table ran with up to 4 ngspice runs at a time,
-one thread each, in 2.1 minutes of wall time.
+one thread each, in 2.2 minutes of wall time.
 
 ==========  ===================  ====  ======
 block       bench                runs  failed
@@ -47,23 +47,23 @@ given in the following table, with the crossing where each occurs.
 ==========  ================  =========  ===================  =========  ===================
 block       figure            lowest     at                   highest    at
 ==========  ================  =========  ===================  =========  ===================
-bias_dac    ib_ua_code0       12.59      ss 1.08 V 85 C wcs   13.33      ff 1.32 V -40 C wcs
-bias_dac    ib_ua_code32      34.94      ss 1.08 V 85 C wcs   37.02      ff 1.32 V -40 C wcs
-bias_dac    ib_ua_code63      56.57      ss 1.08 V 85 C wcs   59.95      ff 1.32 V -40 C wcs
-bias_dac    ib_span           4.49       ff 1.08 V 85 C wcs   4.497      fs 1.32 V -40 C wcs
-bias_dac    ib_step_max_pct   5.543      ff 1.08 V 85 C wcs   5.554      fs 1.32 V 85 C wcs
+bias_dac    ib_ua_code0       12.46      ss 1.08 V 85 C wcs   13.21      ff 1.32 V -40 C wcs
+bias_dac    ib_ua_code32      35.87      ss 1.08 V 85 C wcs   38.06      ff 1.32 V -40 C wcs
+bias_dac    ib_ua_code63      58.54      ss 1.08 V 85 C wcs   62.12      ff 1.32 V -40 C wcs
+bias_dac    ib_span           4.696      ff 1.08 V 85 C wcs   4.703      fs 1.32 V -40 C wcs
+bias_dac    ib_step_max_pct   5.87       ff 1.08 V 85 C wcs   5.881      fs 1.32 V 85 C wcs
 bias_dac    ib_monotonic      1          tt 1.08 V -40 C wcs  1          tt 1.08 V -40 C wcs
-bias_dac    idda_ua           9.758      ss 1.08 V 85 C wcs   10.35      ff 1.32 V -40 C bcs
+bias_dac    idda_ua           10.22      ss 1.08 V 85 C wcs   10.86      ff 1.32 V -40 C bcs
 range_bank  leak1_na          -0.006179  ss 1.32 V 85 C wcs   0.05823    ff 1.08 V 85 C wcs
 range_bank  leak2_na          -0.007684  ss 1.32 V 85 C wcs   0.04017    ff 1.08 V 85 C wcs
-range_bank  c1_high_pf        2.197      ss 1.32 V -40 C bcs  2.586      ff 1.08 V 85 C wcs
-range_bank  c1_low_pf         10.27      ss 1.08 V -40 C bcs  12.55      tt 1.32 V 85 C wcs
-range_bank  ratio1            4.655      ff 1.08 V 85 C bcs   4.864      ss 1.32 V -40 C wcs
-range_bank  r_switch1_ohm     35.81      tt 1.32 V -40 C bcs  62.68      ss 1.08 V 85 C wcs
-range_bank  c2_high_pf        1.328      ss 1.32 V -40 C bcs  1.57       ff 1.08 V 85 C wcs
-range_bank  c2_low_pf         5.639      sf 1.08 V -40 C bcs  6.89       ss 1.32 V 85 C wcs
-range_bank  ratio2            4.226      ff 1.08 V 85 C bcs   4.404      ss 1.32 V -40 C wcs
-range_bank  r_switch2_ohm     71.66      tt 1.32 V -40 C bcs  125.4      ss 1.08 V 85 C wcs
+range_bank  c1_high_pf        2.202      ss 1.32 V -40 C bcs  2.591      ff 1.08 V 85 C wcs
+range_bank  c1_low_pf         10.39      ss 1.08 V -40 C bcs  12.7       tt 1.32 V 85 C wcs
+range_bank  ratio1            4.7        ff 1.08 V 85 C bcs   4.913      ss 1.32 V -40 C wcs
+range_bank  r_switch1_ohm     35.82      tt 1.32 V -40 C bcs  62.68      ss 1.08 V 85 C wcs
+range_bank  c2_high_pf        1.331      ss 1.32 V -40 C bcs  1.574      ff 1.08 V 85 C wcs
+range_bank  c2_low_pf         5.718      sf 1.08 V -40 C bcs  6.986      ss 1.32 V 85 C wcs
+range_bank  ratio2            4.272      ff 1.08 V 85 C bcs   4.454      ss 1.32 V -40 C wcs
+range_bank  r_switch2_ohm     71.67      tt 1.32 V -40 C bcs  125.4      ss 1.08 V 85 C wcs
 gm_cell     gm_us_code0       67.56      ss 1.08 V 85 C wcs   107.3      ff 1.32 V -40 C wcs
 gm_cell     gz_us_code0       0.9324     ss 1.32 V 85 C wcs   1.668      ff 1.08 V -40 C wcs
 gm_cell     gm_us_code32      155.7      ss 1.08 V 85 C wcs   254.8      ff 1.32 V -40 C wcs
@@ -72,15 +72,15 @@ gm_cell     gm_us_code63      224.7      ss 1.08 V 85 C wcs   374        ff 1.32
 gm_cell     gz_us_code63      4.166      ss 1.32 V 85 C wcs   8.873      ff 1.08 V -40 C wcs
 gm_cell     gm_drop_87mv_pct  4.861      fs 1.08 V 85 C wcs   6.656      ss 1.32 V -40 C wcs
 gm_cell     lin_range_mv      96.26      ss 1.08 V -40 C wcs  170        ff 1.08 V 85 C wcs
-dda         ugf               9.278e+07  fs 1.08 V 85 C wcs   1.688e+08  ss 1.32 V -40 C bcs
-dda         f3                3.427e+08  ff 1.08 V 85 C bcs   5.952e+08  ss 1.32 V -40 C wcs
-dda         phase_10m         -0.05583   fs 1.08 V 85 C wcs   -0.02805   ss 1.32 V -40 C bcs
+dda         ugf               9.301e+07  fs 1.08 V 85 C wcs   1.695e+08  ss 1.32 V -40 C bcs
+dda         f3                3.476e+08  ff 1.08 V 85 C bcs   6.091e+08  ss 1.32 V -40 C wcs
+dda         phase_10m         -0.05569   fs 1.08 V 85 C wcs   -0.028     ss 1.32 V -40 C bcs
 dda         beta_z            0.9936     fs 1.08 V -40 C wcs  1          ff 1.32 V 85 C bcs
 dda         beta_n            0.988      fs 1.08 V 85 C bcs   0.9954     ss 1.32 V -40 C wcs
 dda         beta_p            0.9934     fs 1.08 V -40 C wcs  0.9996     ff 1.32 V 85 C bcs
 dda         a0_db             39.58      fs 1.08 V 85 C bcs   48.4       sf 1.32 V -40 C wcs
-dda         ugf_mhz           92.78      fs 1.08 V 85 C wcs   168.8      ss 1.32 V -40 C bcs
-dda         delay_ns          0.1664     ss 1.32 V -40 C bcs  0.4422     fs 1.08 V 85 C wcs
+dda         ugf_mhz           93.01      fs 1.08 V 85 C wcs   169.5      ss 1.32 V -40 C bcs
+dda         delay_ns          0.1715     ss 1.32 V -40 C bcs  0.4468     fs 1.08 V 85 C wcs
 ==========  ================  =========  ===================  =========  ===================
 
 3 Rows
@@ -90,14 +90,16 @@ Each row of a block's own sign-off configuration was held against every
 crossing. The worst value, its crossing and the verdict are given in the
 following table.
 
-=======  ========================  ======  =====  ==================  =============
-row      figure                    limit   worst  at                  verdict
-=======  ========================  ======  =====  ==================  =============
-ib_step  bias_dac.ib_step_max_pct  <= 6 %  5.554  fs 1.32 V 85 C wcs  met at all 40
-=======  ========================  ======  =====  ==================  =============
+=========  ========================  =============  =====  ==================  =============
+row        figure                    limit          worst  at                  verdict
+=========  ========================  =============  =====  ==================  =============
+ib_step    bias_dac.ib_step_max_pct  <= 6 %         5.881  fs 1.32 V 85 C wcs  met at all 40
+gm_code32  gm_cell.gm_us_code32      142 to 300 uS  155.7  ss 1.08 V 85 C wcs  met at all 40
+ugf        dda.ugf_mhz               >= 85 MHz      93.01  fs 1.08 V 85 C wcs  met at all 40
+=========  ========================  =============  =====  ==================  =============
 
-No block configuration in signoff/ holds a row for range_bank, gm_cell and
-dda, so those figures are recorded and not judged.
+No block configuration in signoff/ holds a row for range_bank, so those
+figures are recorded and not judged.
 
 4 Trim reach
 ============
@@ -111,10 +113,10 @@ are given in the following table.
 ====  ===================  =====  ====  =======  =========  ==========  =======  =======
 end   crossing             range  code  error %  f0(0) MHz  f0(63) MHz  reach %  verdict
 ====  ===================  =====  ====  =======  =========  ==========  =======  =======
-fast  ff 1.32 V -40 C bcs  high   4     0.61     9.161      17.584      8.4      met
-fast  ff 1.32 V -40 C bcs  low    1     0.65     2.456      4.630       1.8      short
-slow  ss 1.08 V 85 C wcs   high   52    0.12     5.589      10.554      5.5      met
-slow  ss 1.08 V 85 C wcs   low    54    0.18     1.413      2.619       4.7      met
+fast  ff 1.32 V -40 C bcs  high   4     0.72     9.125      17.831      8.8      met
+fast  ff 1.32 V -40 C bcs  low    1     0.80     2.417      4.639       3.3      met
+slow  ss 1.08 V 85 C wcs   high   50    0.03     5.564      10.688      6.9      met
+slow  ss 1.08 V 85 C wcs   low    54    0.23     1.390      2.620       4.8      met
 ====  ===================  =====  ====  =======  =========  ==========  =======  =======
 
 The error is that of f0 at the trimmed code, against 10 MHz in the high range
@@ -123,12 +125,5 @@ and 2.5 MHz in the low range.
 5 Failures
 ==========
 
-Every run that failed, every figure that was missing, not a finite number or
-outside its row, and every trim reach short of its budget is listed in the
-following table.
-
-=====  ===================  ===========================================
-block  crossings            failure
-=====  ===================  ===========================================
-trim   ff 1.32 V -40 C bcs  low range reach 1.8% against a budget of 3%
-=====  ===================  ===========================================
+Every run ended with all of its figures, every figure held its row, and the
+trim reach met its budget.

@@ -209,13 +209,15 @@ same form.
        The missing master current is stated in the datasheet conditions.
      - startup bench (startup_us, recover_ns) at every corner.
 
-4 Status on the schematic
-=========================
+4 Status
+========
 
-The status of each finding after the first transistor-level cut is given in
-the following table. The figures come from one run of ``signoff run
-signoff/clutch_biquad.toml`` on 2026-12-24, on the schematic netlists, and are
-the worst over the five corners unless a corner is named.
+The status of each finding is given in the following table. The figures come
+from one run of ``make signoff`` on 2026-12-24 (``signoff run`` on every
+configuration in signoff/), with gm_cell, dda and bias_dac extracted from their
+layouts and the range bank and resistors schematic with estimated wire loads,
+and are the worst over the five corners unless a corner is named. The records
+named in the table ran outside CI on the same netlists.
 
 .. list-table::
    :header-rows: 1
@@ -225,46 +227,78 @@ the worst over the five corners unless a corner is named.
      - Result
      - Status
    * - DR1
-     - THD at 10 MHz and 100 mVpp is -29.9 dBc at rc_fast_cold and -35.4 dBc
-       at tt, against the architecture's -45 dBc; in the low range -31.0 dBc. The
-       gm_cell is not the limit: with an ideal dda the same tt run gives
-       -52.9 dBc. The dda pairs see about 75 mV of differential swing, and
-       their tails, whose Vds follows the (z, n) common mode, change current
-       by an estimated several percent, so the two pairs stop cancelling. With ideal tail
-       sources the tt run gives -44.6 dBc. IM3 waits for the model.
+     - THD at 10 MHz and 100 mVpp is -30.7 dBc at rc_fast_cold and -34.8 dBc
+       at tt, against the architecture's -45 dBc, and -32.0 dBc in the low range
+       (see S1). IM3 waits for the model.
      - open, listed
    * - DR2
-     - Loop bench breaks w inside vddda: phase margin 57.1 to 70.1 degrees.
+     - The loop bench breaks w inside vddda: phase margin 61.4 to 73.6
+       degrees.
      - met
    * - DR3
-     - Phase margin at fast 61.1 degrees with a 2.3 kOhm nulling rppd.
+     - Phase margin at fast 64.2 degrees with the drawn dda.
      - met
    * - DR4
-     - q_high 0.885 at rc_slow_hot, q_low 0.531 at rc_fast_cold.
+     - q_high 0.883 at rc_slow_hot, q_low 0.535 at rc_fast_cold. The
+       voltage-section crossover is 215 MHz at rc_slow_hot.
      - met
    * - DR5
-     - The pass gain is -0.29 to -0.49 dB, so g_z of the gm_cell (about
-       2.8 uS at 30 uA against 167 uS) is larger than the architecture's 0.2 dB
-       assumed. The model and its g_z bench are not built.
+     - The pass gain is -0.30 to -0.49 dB, so g_z of the gm_cell (2.7 to
+       4.9 uS at code 32 in its block bench) costs more than the 0.2 dB the
+       architecture assumed. The model is not built.
      - open, listed
    * - DR6
-     - Least pair Vds 154 mV (slow) at code 63 with 100 mVpp. The gm_cell
-       mirror output Vsd at the peak of z is 117 mV at slow and 139 mV at
-       rc_slow_hot, under the architecture's 150 mV, because z reaches about 0.96 V with
-       in1 20 mV high on a 1.08 V supply.
-     - pairs met, mirror open, listed
+     - Least gm_cell and dda pair Vds 133 mV at slow, on the dda (z, n) pair,
+       and gm_cell mirror output Vsd 114 mV at slow, both under the
+       architecture's 150 mV (see S5 and the note on the dda phase margin).
+     - open, listed
    * - DR7
-     - THD at 1 MHz from a settled start: -50.5 dBc at fast, -45.7 dBc at
-       rc_slow_hot.
+     - THD at 1 MHz from a settled start meets the specification's -40 dBc
+       at every corner, with -44.0 dBc at slow.
      - met
    * - DR8
      - Step of 566 to 578 mV at out, settled to 1 mV within 0.33 to 0.48 us.
      - recorded
    * - DR9
      - Open pins read code 32 and the high range at every corner; f0 is
-       9.12 to 13.56 MHz.
+       9.04 to 13.37 MHz.
      - met
    * - R1
      - The extraction fits the pole pair with a free delay. The model does
        not exist yet.
      - model part listed
+   * - S1
+     - THD at f0 unchanged in kind, -30.7 dBc at rc_fast_cold; three
+       degenerations and a wider pair recorded.
+     - open, listed
+   * - S2
+     - THD at 1 MHz -44.0 dBc at slow on the extracted blocks, 4 dB inside the
+       specification's -40 dBc and 6 dB short of the schematic budget.
+     - open, listed
+   * - S3
+     - Phase margin 61.4 degrees at rc_fast_cold with the drawn dda, from
+       57.1 degrees on the first schematic.
+     - met
+   * - S4
+     - Offset sigma 3.96 mV over the 30 samples of CI, just inside the
+       stretch row's 4 mV; the 200-sample record is in the linearity record.
+     - recorded
+   * - S5
+     - 114 mV at slow.
+     - open, listed
+   * - S6
+     - Least sink Vds 173 mV (rc_fast_cold) and cascode Vds 425 mV
+       (rc_slow_hot).
+     - met
+   * - S7
+     - Trim reach of 3% or more at both bounding crossings in both ranges,
+       in the crossings record.
+     - met
+   * - S8
+     - THD against amplitude and in1 common mode at tt and slow, in the
+       linearity record.
+     - recorded
+   * - S9
+     - Start-up within 9.5 us of the start of a 10 us ramp (slow), recovery
+       from the overdrive within 149 ns (rc_slow_hot).
+     - met

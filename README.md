@@ -56,71 +56,125 @@ The pins of clutch_biquad are listed in the following table.
 
 ## 3 Results
 
-The figures below come from one run of `signoff run signoff/clutch_biquad.toml`
-on 2026-12-24 (verdict SIGNOFF OPEN), on the schematic netlists with estimated
-wire loads. No block is drawn yet, so no figure is from an extracted layout.
-Each figure is the worst over the five corners unless a corner is named.
+The figures below come from one run of `make signoff` on 2026-12-24, which ran
+`signoff run` on every configuration in signoff/. gm_cell, dda and bias_dac
+were simulated from the netlists extracted from their layouts, and the range
+bank and the resistors from their schematics with estimated wire loads. The
+filter's verdict was SIGNOFF OPEN, with only the model row open, and each drawn
+block ended SIGNOFF PASS. Each figure is the worst over the five corners unless
+a corner is named.
 
 | row | limit | result | worst corner |
 |---|---|---|---|
-| f0 error at the trimmed code, high / low range | 3% | 0.62% / 0.38% | fast / tt |
-| Q at the trimmed code, high range | 0.495 to 0.919 | 0.635 to 0.885 | rc_slow_hot |
-| Q at the trimmed code, low range | 0.495 to 0.919 | 0.531 to 0.781 | rc_fast_cold |
-| largest step between codes, high / low | 3% | 2.67% / 2.49% | rc_fast_cold |
-| untrimmed f0 at code 32, high / low (tt) | 15% | 9.0% / 11.3% | tt |
-| pass gain at 1 MHz / 250 kHz | +/-1 dB | -0.47 / -0.49 dB | rc_slow_hot |
-| stop attenuation at 60 MHz / 15 MHz | 20 dB | 28.6 / 25.7 dB | rc_fast_cold |
-| voltage-section phase margin, high / low | 55 deg | 57.1 / 56.9 deg | rc_fast_cold |
-| least pair-tail Vds with 100 mVpp | 150 mV | 165 mV | slow |
-| output noise, 10 kHz to 10 MHz | 300 uV rms | 152 uV rms | fast |
-| THD at 1 MHz, 100 mVpp | -40 dBc | -43.8 dBc | slow |
-| power at code 32, 1.2 V (tt) | 1.0 mW | 0.42 mW | tt |
-| offset sigma, 30 samples (stretch, tt) | 4 mV | 4.52 mV, missed | tt |
+| f0 error at the trimmed code, high / low range | 3% | 0.71% / 0.65% | rc_fast_cold / fast |
+| Q at the trimmed code, high range | 0.495 to 0.919 | 0.646 to 0.883 | rc_slow_hot |
+| Q at the trimmed code, low range | 0.495 to 0.919 | 0.535 to 0.776 | rc_fast_cold |
+| largest step between codes, high / low | 3% | 2.83% / 2.65% | tt / rc_fast_cold |
+| untrimmed f0 at code 32, high / low (tt) | 15% | 7.7% / 11.4% | tt |
+| pass gain at 1 MHz / 250 kHz | +/-1 dB | -0.47 / -0.49 dB | slow / rc_slow_hot |
+| stop attenuation at 60 MHz / 15 MHz | 20 dB | 29.6 / 25.9 dB | rc_fast_cold |
+| voltage-section phase margin, high / low | 55 deg | 61.7 / 61.4 deg | rc_fast_cold |
+| least pair-tail Vds with 100 mVpp | 150 mV | 164 mV | slow |
+| output noise, 10 kHz to 10 MHz | 300 uV rms | 149 uV rms | fast |
+| THD at 1 MHz, 100 mVpp | -40 dBc | -44.0 dBc | slow |
+| power at code 32, 1.2 V (tt) | 1.0 mW | 0.43 mW | tt |
+| offset sigma, 30 samples (stretch, tt) | 4 mV | 3.96 mV | tt |
 | model f0 error | 2% | not built | |
 
-The same run records the following figures, which no limit of the
-specification judges.
+The project's own rows of the same run are listed in the following table.
+
+| row | limit | result | worst corner |
+|---|---|---|---|
+| code and range read with every pin open | code 32, high range | code 32, high range | every corner |
+| start-up from a 10 us supply ramp, to 1 mV | 15 us | 9.5 us | slow |
+| recovery from a 0.4 V, 2 us overdrive of in1, to 1 mV | 500 ns | 149 ns | rc_slow_hot |
+| settling after a change to the low range, to 1 mV | 2 us | 0.48 us | rc_slow_hot |
+| gm_cell gm at code 32 (block bench) | 142 to 300 uS | 171 to 230 uS | rc_slow_hot |
+| dda open-loop unity-gain frequency (block bench) | 85 MHz | 96 MHz | rc_slow_hot |
+| bias_dac largest I_B step between codes (block bench) | 6% | 5.88% | rc_fast_cold |
+
+The same run records the following figures, which no row judges.
 
 | figure | result |
 |---|---|
-| THD at 10 MHz, high range, code 32, 100 mVpp | -29.9 dBc (rc_fast_cold) to -38.6 dBc (rc_slow_hot) |
-| THD at 2.5 MHz, low range, code 32, 100 mVpp | -31.0 dBc (rc_fast_cold) to -40.0 dBc (rc_slow_hot) |
-| least gm_cell and dda pair Vds, code 63 | 154 mV (slow) |
-| least gm_cell mirror output Vsd at the peak of z | 117 mV (slow) |
+| THD at 10 MHz, high range, code 32, 100 mVpp | -30.7 dBc (rc_fast_cold) to -36.6 dBc (rc_slow_hot) |
+| THD at 2.5 MHz, low range, code 32, 100 mVpp | -32.0 dBc (rc_fast_cold) to -38.2 dBc (rc_slow_hot) |
+| least gm_cell and dda pair Vds, code 63 | 133 mV (slow) |
+| least gm_cell mirror output Vsd at the peak of z | 114 mV (slow) |
+| least dda output sink and cascode Vds | 173 mV (rc_fast_cold) and 425 mV (rc_slow_hot) |
+| voltage-section crossover | 215 MHz (rc_slow_hot) to 374 MHz (rc_fast_cold) |
 | step at out on a change to the low range | 566 to 578 mV |
-| settling to 1 mV after that change | 0.33 to 0.48 us |
-| f0 with every pin open (code 32, high range) | 9.12 MHz (rc_slow_hot) to 13.56 MHz (rc_fast_cold) |
-| trimmed code, high range | 7 (rc_fast_cold) to 45 (rc_slow_hot) |
+| f0 with every pin open (code 32, high range) | 9.04 MHz (rc_slow_hot) to 13.37 MHz (rc_fast_cold) |
+| trimmed code, high range | 9 (rc_fast_cold) to 46 (rc_slow_hot) |
+| supply current at code 32 | 341 uA (slow) to 380 uA (fast) |
+
+The filter follows in1 only over a limited common-mode window, and THD rises
+quickly above 100 mVpp at out, because z carries about 2.5 times the output.
+Both are recorded by `make linearity` in doc/linearity.rst. The leaf blocks'
+benches at the 40 crossings of the specification's ranges and the trim reach
+at the two bounding crossings are recorded by `make crossings` in
+doc/crossings.rst, and the offset over 200 mismatch samples by
+`make offset-record` in doc/linearity.rst.
 
 Rows not met and parts not built are listed in signoff/pending, which CI
 prints. The design review and its status are in doc/design_review.rst, and each
 design failure met so far has a note in doc/failures/.
 
-## 4 Tools
+## 4 Layout
+
+gm_cell, dda and bias_dac are drawn from the kit's PCells by one KLayout script
+each (scripts/layout_NAME.py), with common-centroid input pairs and DAC array,
+interdigitated mirrors, dummies and substrate ties. Each is free of DRC errors
+and matches its schematic in the run above. The range bank and the resistors
+are not drawn. The area and extracted wiring capacitance of each block are
+listed in the following table.
+
+| block | area | wiring capacitance | picture |
+|---|---|---|---|
+| gm_cell | 7,111 um2 | 522 fF | doc/layout_gm_cell.png |
+| dda | 4,170 um2 | 293 fF | doc/layout_dda.png |
+| bias_dac | 17,406 um2 | 1,849 fF | doc/layout_bias_dac.png |
+
+The MIM capacitors of the range bank and the dda add about 12,000 um2 at
+1.5 fF/um2. scripts/check_rules.py measures two of the kit's rules on every
+drawn block as well (LU.b and the wide-line spacing on Metal1 to Metal5 and
+TopMetal2), in `make rules`.
+
+## 5 Tools
 
 The project needs signoff, the sign-off command of this workplace, besides
-ngspice with IHP's OSDI models, GNU make and Python 3 with NumPy and pytest.
-signoff judges every figure against the specification's limits and runs the
-planted fault. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN
-means that everything still failing is listed in signoff/pending.
+ngspice with IHP's OSDI models, KLayout with its Python module, GNU make and
+Python 3 with NumPy and pytest. signoff judges every figure against the
+specification's limits, runs DRC, LVS and extraction of the drawn blocks
+(with KLayout, Magic and netgen) and runs the planted faults. Only a last line
+of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything still
+failing is listed in signoff/pending. The IP contains no logic, so there is no
+logic bench and no OpenROAD flow.
 
-## 5 Use
+## 6 Use
 
 `make filter` runs the trim search at the typical corner and prints the
 trimmed code, f0 and Q in both ranges.
 
-`make test` runs the unit tests and `signoff run` on every configuration in
-signoff/. Both targets install the Python packages they need.
+`make test` runs the unit tests, the rule script on every drawn block and
+`signoff run` on every configuration in signoff/. Both targets install the
+Python packages they need. `make layout` draws the blocks into build/gds.
 
-## 6 Contents
+Three records run outside CI and are kept in doc/: `make crossings` (every
+leaf block's bench at the 40 crossings and the trim reach at the two bounding
+ones), `make linearity` (THD against amplitude and in1 common mode at tt and
+slow) and `make offset-record` (offset over 200 mismatch samples).
+
+## 7 Contents
 
 The repository is laid out as in the following table.
 
 | path | content |
 |---|---|
 | netlist/ | one SPICE subcircuit per block; bias_dac.spice is generated by scripts/gen_bias_dac.py |
-| bench/ | ngspice decks, one per bench, and the shared fixture |
-| clutchbiquad/ | pole-pair extraction, trim search, noise bench and post-processing |
-| signoff/ | sign-off configuration, locked limits and the pending list |
-| tests/ | unit tests, their cases and the planted fault |
-| doc/ | design review and design-failure notes |
+| bench/ | ngspice decks, one per filter bench and one per leaf block, and the shared fixture |
+| clutchbiquad/ | pole-pair extraction, trim search, noise bench, post-processing and the crossings run |
+| scripts/ | DAC netlist generator, one layout script per drawn block, rule script |
+| signoff/ | configuration of the filter (kind models) and of each drawn block (kind analog), locked limits and the pending list |
+| tests/ | unit tests, their cases and the planted faults |
+| doc/ | design review, design-failure notes, crossings and linearity records, layout pictures |
