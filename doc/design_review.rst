@@ -280,9 +280,10 @@ named in the table ran outside CI on the same netlists.
        57.1 degrees on the first schematic.
      - met
    * - S4
-     - Offset sigma 3.96 mV over the 30 samples of CI, just inside the
-       stretch row's 4 mV; the 200-sample record is in the linearity record.
-     - recorded
+     - Offset sigma 3.96 mV over the 30 samples of CI, but 4.38 mV over 200
+       fixed-seed samples (``make offset-record``, tt, schematic range bank
+       with the drawn blocks), over the stretch row's 4 mV.
+     - open, listed
    * - S5
      - 114 mV at slow.
      - open, listed
@@ -295,9 +296,11 @@ named in the table ran outside CI on the same netlists.
        in the crossings record.
      - met
    * - S8
-     - THD against amplitude and in1 common mode at tt and slow, in the
-       linearity record.
-     - recorded
+     - THD at 1 MHz reaches -40 dBc at about 140 mVpp (tt) and 125 mVpp
+       (slow). It holds for in1 from 24 mV below to over 60 mV above the
+       analog ground at tt, but only from 13 mV below to 30 mV above at slow,
+       where 20 mV low gives -38.0 dBc (linearity record).
+     - recorded, common-mode miss listed
    * - S9
      - Start-up within 9.5 us of the start of a 10 us ramp (slow), recovery
        from the overdrive within 149 ns (rc_slow_hot).

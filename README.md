@@ -45,7 +45,7 @@ The pins of clutch_biquad are listed in the following table.
 
 | pin | direction | function |
 |---|---|---|
-| in1 | input | LP input, a gm_cell gate, common mode 0.75 V within 20 mV |
+| in1 | input | LP input, a gm_cell gate, common mode 0.75 V within 20 mV (at slow, THD holds from 13 mV below to 30 mV above) |
 | in2 | input | bottom of C1, analog ground for LP |
 | in3 | input | bottom of C2, R2 and the dda p input, analog ground for LP |
 | out | output | filter output, drives up to 0.5 pF |
@@ -78,7 +78,7 @@ a corner is named.
 | output noise, 10 kHz to 10 MHz | 300 uV rms | 149 uV rms | fast |
 | THD at 1 MHz, 100 mVpp | -40 dBc | -44.0 dBc | slow |
 | power at code 32, 1.2 V (tt) | 1.0 mW | 0.43 mW | tt |
-| offset sigma, 30 samples (stretch, tt) | 4 mV | 3.96 mV | tt |
+| offset sigma, 30 samples (stretch, tt) | 4 mV | 3.96 mV (4.38 mV over 200 samples, missed) | tt |
 | model f0 error | 2% | not built | |
 
 The project's own rows of the same run are listed in the following table.
