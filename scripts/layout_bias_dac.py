@@ -19,6 +19,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 from gen_bias_dac import BITS, netlist  # noqa: E402
+import gds_picture  # noqa: E402
 
 KLAYOUT = Path(os.environ.get("KLAYOUT_PATH")
                or Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout")
@@ -408,23 +409,9 @@ def build(drawing):
     return drawing
 
 
-# ------------------------------------------------------------------------------
-# Picture
-# ------------------------------------------------------------------------------
-def picture(path, target):
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.load_layout(str(path), True)
-    view.load_layer_props(str(KLAYOUT / "tech" / "sg13g2.lyp"))
-    view.max_hier()
-    view.zoom_fit()
-    target.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(target), 900, 900)
-
-
 if __name__ == "__main__":
     output = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "gds" / "bias_dac.gds"
     output.parent.mkdir(parents=True, exist_ok=True)
     drawing = build(Drawing())
     drawing.layout.write(str(output))
-    picture(output, PNG)
+    gds_picture.save(output, PNG, "scripts/layout_bias_dac.py")

@@ -10,6 +10,9 @@ sys.path += [os.path.join(KLAYOUT, "python"),
              os.path.join(KLAYOUT, "python", "pycell4klayout-api", "source", "python")]
 
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import gds_picture  # noqa: E402
 import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 
 #-------------------------------------------------------------------------------
@@ -374,17 +377,6 @@ def build():
     return block
 
 
-def write_image(gds, path):
-    view = pya.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.load_layout(gds, "sg13g2")
-    view.load_layer_props(os.path.join(KLAYOUT, "tech", "sg13g2.lyp"))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(path, 900, 900)
-
-
 def main():
     if len(sys.argv) != 2:
         sys.exit("usage: layout_gm_cell.py OUTPUT.gds")
@@ -392,7 +384,7 @@ def main():
     os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
     block.layout.write(sys.argv[1])
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    write_image(sys.argv[1], os.path.join(root, "doc", "layout_gm_cell.png"))
+    gds_picture.save(sys.argv[1], os.path.join(root, "doc", "layout_gm_cell.png"), "scripts/layout_gm_cell.py")
 
 
 if __name__ == "__main__":
