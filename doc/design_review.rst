@@ -165,9 +165,11 @@ same form.
        mismatch refers to about 1.7 mV at in1. Offset sigma 4.52 mV against
        the stretch row's 4 mV.
      - medium
-     - Not fixed. Larger mirror devices add gate capacitance on the side
-       nodes, whose lag raises Q at rc_slow_hot. A 200-sample record
-       stands beside the 30 samples of CI.
+     - Not fixed in this revision. Trials show the NMOS sink dominates: four
+       times its area gives 2.86 mV on the schematic for 0.015 more Q at
+       rc_slow_hot, while wider PMOS mirrors barely help (note on offset from
+       the gm_cell mirrors). A 200-sample record stands beside the 30 samples
+       of CI.
      - offset bench (30 samples) in CI; ``make offset-record`` (200 samples).
    * - S5
      - slow, f0, in1 20 mV high: the PMOS copy into z keeps 117 mV of Vsd at
