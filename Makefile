@@ -64,7 +64,7 @@ signoff: build
 test: unit rules signoff
 
 #-------------------------------------------------------------------------------
-# Records outside CI, written to build/records and copied into doc/ by hand
+# Records outside CI, written to build/records; doc/linearity.rst quotes them
 #-------------------------------------------------------------------------------
 RECORDS := build/records
 CORES   ?= 2
