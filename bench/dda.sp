@@ -22,7 +22,8 @@ Vagnd   agnd 0    {agnd}
 Vstep_z z_src agnd dc 0 ac {ac_z}
 Vstep_n n_src agnd dc 0 ac {ac_n}
 Vstep_p p_src agnd dc 0
-Rz      z_src z   {r_src}
+Rz      z_src z_r {r_src}
+Viz     z_r   z   0
 Rn      n_src n   {r_n}
 Rp      p_src p   {r_src}
 Rnw     n     w   {r_nw}
@@ -80,6 +81,7 @@ set ugf_mhz = "$&gain"
 *-------------------------------------------------------------------------------
 * W/Z is taken as a one-pole response at its own -3 dB frequency f3 times a
 * pure delay, so delay_ns = -(phase(W/Z) + atan(f / f3)) / (2 pi f) at 10 MHz.
+* cz is the capacitance at z, read through the zero-volt probe at 10 MHz.
 alterparam r_sense=1m
 alterparam c_sense=1f
 alterparam r_n=1e12
@@ -96,6 +98,12 @@ let f3 = -1
 let phase_10m = 1
 meas ac f3 when response_db=corner_db fall=1
 meas ac phase_10m find response_rad at=10Meg
+let cz_in = imag(i(viz) / v(z)) / (2 * pi * frequency) * 1e15
+let cz_10m = -1
+meas ac cz_10m find cz_in at=10Meg
+if cz_10m lt 0
+  set ran = 0
+end
 if f3 lt 0
   set ran = 0
 end
@@ -103,6 +111,7 @@ if phase_10m gt 0
   set ran = 0
 end
 let delay_ns = -(phase_10m + atan(10Meg / f3)) / (2 * pi * 10Meg) * 1e9
+let f3_mhz = f3 / 1e6
 
 if $ran = 1
   echo "beta_z = $beta_z"
@@ -111,6 +120,8 @@ if $ran = 1
   echo "a0_db = $a0_db"
   echo "ugf_mhz = $ugf_mhz"
   echo "delay_ns = $&delay_ns"
+  echo "f3_mhz = $&f3_mhz"
+  echo "cz_ff = $&cz_10m"
 else
   echo "error: a measure of the dda bench did not run"
 end
