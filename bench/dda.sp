@@ -38,6 +38,9 @@ XR1     w   c1   0   rppd     w=2u    l=31.45u b=0
 XC1     c1  agnd     cap_cmim w=44.7u l=44.7u
 Cload   w   0    0.5p
 
+* KLU breaks .noise, so the older Sparse solver is selected
+.options sparse
+
 .control
 set num_threads=1
 set ran = 1
@@ -124,6 +127,55 @@ if $ran = 1
   echo "cz_ff = $&cz_10m"
 else
   echo "error: a measure of the dda bench did not run"
+end
+*-------------------------------------------------------------------------------
+* Third-order coefficient of W against z, n and w_sense on w
+*-------------------------------------------------------------------------------
+* w = b0 + b1 vz + b3 vz^3 + b5 vz^5 fitted by least squares over |vz| up to
+* 150 mV, the swing of z at 120 mVpp on out, in u = vz / 150 mV.
+dc vstep_z -200m 200m 1m
+let fit_span = 0.15
+let vz = v(z) - v(agnd)
+let u = vz / fit_span
+let inside = abs(u) le 1.0001
+let uw = u * inside
+let yw = (v(w) - mean(v(w))) * inside
+let s2 = mean(uw^2)
+let s4 = mean(uw^4)
+let s6 = mean(uw^6)
+let s8 = mean(uw^8)
+let s10 = mean(uw^10)
+let r1 = mean(uw * yw)
+let r3 = mean(uw^3 * yw)
+let r5 = mean(uw^5 * yw)
+let det = s2 * (s6 * s10 - s8 * s8) - s4 * (s4 * s10 - s8 * s6) + s6 * (s4 * s8 - s6 * s6)
+let c1 = (r1 * (s6 * s10 - s8 * s8) - s4 * (r3 * s10 - s8 * r5) + s6 * (r3 * s8 - s6 * r5)) / det
+let c3 = (s2 * (r3 * s10 - r5 * s8) - r1 * (s4 * s10 - s8 * s6) + s6 * (s4 * r5 - r3 * s6)) / det
+let w_fit_a1 = c1 / fit_span
+let w_fit_a3_v2 = c3 / fit_span^3
+echo "w_fit_a1 = $&w_fit_a1"
+echo "w_fit_a3_v2 = $&w_fit_a3_v2"
+
+*-------------------------------------------------------------------------------
+* Input-referred noise at z, n and w_sense on w
+*-------------------------------------------------------------------------------
+* The 1 kOhm source resistors are shorted, so that only the dda's own noise is
+* referred to z through W/Z.
+alterparam r_src=1m
+reset
+noise v(w) vstep_z dec 10 10k 10Meg
+setplot previous
+let vn_z_nv_10k = 1e9 * inoise_spectrum[0]
+let vn_z_nv_100k = 1e9 * inoise_spectrum[10]
+let vn_z_nv_1m = 1e9 * inoise_spectrum[20]
+let vn_z_nv_10m = 1e9 * inoise_spectrum[30]
+if vn_z_nv_10k > 0 & vn_z_nv_100k > 0 & vn_z_nv_1m > 0 & vn_z_nv_10m > 0
+  echo "vn_z_nv_10k = $&vn_z_nv_10k"
+  echo "vn_z_nv_100k = $&vn_z_nv_100k"
+  echo "vn_z_nv_1m = $&vn_z_nv_1m"
+  echo "vn_z_nv_10m = $&vn_z_nv_10m"
+else
+  echo "error: the dda noise density is not positive"
 end
 .endc
 .end

@@ -27,6 +27,9 @@ Vz      z       0      dc {agnd} ac {ac_z}
 Cz      z       0      1.6p
 
 .options method=gear reltol=1e-4
+* KLU breaks .noise, so the older Sparse solver is selected
+.options sparse
+Hnoise  znoise  0      vprobe 1
 .control
 set num_threads=1
 save i(vprobe)
@@ -152,5 +155,56 @@ while side > -2
   let side = side - 2
 end
 echo "lin_range_mv = $&lin_range_mv"
+*-------------------------------------------------------------------------------
+* Third-order coefficient of the transfer at code 32
+*-------------------------------------------------------------------------------
+* iz = a0 + a1 vd + a3 vd^3 + a5 vd^5 fitted by least squares over |vd| up to
+* 100 mV, in u = vd / 100 mV to keep the normal equations well scaled. Even
+* terms are orthogonal to odd ones on the symmetric grid, so only a0 is kept.
+let fit_span = 0.1
+let u = vd_mv / (1e3 * fit_span)
+let inside = abs(u) le 1.0001
+let uw = u * inside
+let yw = (iz - mean(iz)) * inside
+let s2 = mean(uw^2)
+let s4 = mean(uw^4)
+let s6 = mean(uw^6)
+let s8 = mean(uw^8)
+let s10 = mean(uw^10)
+let r1 = mean(uw * yw)
+let r3 = mean(uw^3 * yw)
+let r5 = mean(uw^5 * yw)
+let det = s2 * (s6 * s10 - s8 * s8) - s4 * (s4 * s10 - s8 * s6) + s6 * (s4 * s8 - s6 * s6)
+let c1 = (r1 * (s6 * s10 - s8 * s8) - s4 * (r3 * s10 - s8 * r5) + s6 * (r3 * s8 - s6 * r5)) / det
+let c3 = (s2 * (r3 * s10 - r5 * s8) - r1 * (s4 * s10 - s8 * s6) + s6 * (s4 * r5 - r3 * s6)) / det
+let gm_fit_a1_us = 1e6 * c1 / fit_span
+let gm_fit_a3_ua_v3 = 1e6 * c3 / fit_span^3
+echo "gm_fit_a1_us = $&gm_fit_a1_us"
+echo "gm_fit_a3_ua_v3 = $&gm_fit_a3_ua_v3"
+
+*-------------------------------------------------------------------------------
+* Output current noise at z, code 32
+*-------------------------------------------------------------------------------
+* Hnoise turns the current through vprobe into volts, 1 V per A. The 1 kOhm
+* gate resistors are shorted first, so that only the cell's own noise is read.
+alterparam tie=0
+alterparam ac_in=1
+reset
+alter rinp = 1m
+alter rinn = 1m
+noise v(znoise) vdiff dec 10 10k 10Meg
+setplot previous
+let in_z_pa_10k = 1e12 * onoise_spectrum[0]
+let in_z_pa_100k = 1e12 * onoise_spectrum[10]
+let in_z_pa_1m = 1e12 * onoise_spectrum[20]
+let in_z_pa_10m = 1e12 * onoise_spectrum[30]
+if in_z_pa_10k > 0 & in_z_pa_100k > 0 & in_z_pa_1m > 0 & in_z_pa_10m > 0
+  echo "in_z_pa_10k = $&in_z_pa_10k"
+  echo "in_z_pa_100k = $&in_z_pa_100k"
+  echo "in_z_pa_1m = $&in_z_pa_1m"
+  echo "in_z_pa_10m = $&in_z_pa_10m"
+else
+  echo "error: the gm_cell noise density is not positive"
+end
 .endc
 .end
