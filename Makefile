@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps build layout rules filter unit signoff test crossings linearity offset-record clean
+.PHONY: all deps build layout rules filter unit signoff test crossings linearity offset-record noise-record im3-record clean
 
 all: build
 
@@ -92,3 +92,13 @@ crossings: deps
 
 clean:
 	rm -rf build
+
+#-------------------------------------------------------------------------------
+# Noise and IM3 of the small-signal model against the transistor filter
+#-------------------------------------------------------------------------------
+# Both run at tt from the schematics and write doc/ and build/datasheet
+noise-record: deps
+	$(PYTHON) -m clutchbiquad.model_noise record
+
+im3-record: deps
+	$(PYTHON) -m clutchbiquad.im3 record
