@@ -4,7 +4,8 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps build layout rules filter unit signoff test crossings linearity offset-record clean
+.PHONY: all deps build layout rules filter unit signoff test crossings linearity offset-record \
+        datasheet-runs plots clean
 
 all: build
 
@@ -12,7 +13,7 @@ all: build
 # Tools and generated netlists
 #-------------------------------------------------------------------------------
 deps:
-	@$(PYTHON) -c "import numpy, pytest, klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
+	@$(PYTHON) -c "import numpy, pytest, klayout.db, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
 	@command -v ngspice >/dev/null || { echo "ngspice is not installed"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is not installed"; exit 1; }
 
@@ -92,3 +93,14 @@ crossings: deps
 
 clean:
 	rm -rf build
+
+#-------------------------------------------------------------------------------
+# Datasheet runs and plots, outside CI
+#-------------------------------------------------------------------------------
+# Writes build/datasheet/*.csv and doc/datasheet_runs.rst from the schematics
+datasheet-runs: deps
+	$(PYTHON) -m clutchbiquad.datasheet runs
+
+# Draws doc/plot_*.png from build/datasheet/*.csv
+plots: deps
+	$(PYTHON) scripts/plot_datasheet.py
