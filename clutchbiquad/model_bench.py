@@ -11,6 +11,9 @@ filter at codes 0, 32 and 63 in both ranges.
 import argparse
 import re
 import sys
+from pathlib import Path
+
+import numpy as np
 
 from . import extract, model, sim, trim
 
@@ -77,9 +80,25 @@ def compare(params, fits):
     return values
 
 
+def write_lp(params, path):
+    """Model LP response at codes 0, 32 and 63 of both ranges, 10 kHz to 1 GHz."""
+    freq = 10e3 * 10 ** (np.arange(101) / 20)
+    lines = ["range,code,freq_hz,mag_db,phase_deg"]
+    for range_name in model.RANGES:
+        for code in CODES:
+            response = model.response(params, code, range_name, freq)
+            phase = np.degrees(np.unwrap(np.angle(response)))
+            lines += [f"{range_name},{code},{f:.6g},{20 * np.log10(abs(h)):.6g},{p:.6g}"
+                      for f, h, p in zip(freq, response, phase)]
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", help="corner of the limits file, outside signoff")
+    parser.add_argument("--lp-csv", help="write the model LP response here and stop")
     args = parser.parse_args(argv)
 
     corner_info = sim.corner(args.corner)
@@ -87,6 +106,9 @@ def main(argv=None):
     try:
         figures = block_figures(corner_info, folder)
         params = model.Parameters.from_figures(figures, corner_info["temp"])
+        if args.lp_csv:
+            write_lp(params, args.lp_csv)
+            return 0
         fits = trim.sweep(corner_info, folder / "filter", codes=CODES)
         values = compare(params, fits)
     except (sim.SimulationError, model.ModelError, extract.ExtractionError) as error:
