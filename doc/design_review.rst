@@ -39,7 +39,8 @@ whether that bench runs today.
      - gm_cell built as a multi-tanh triplet, outer pairs skewed 18:1, with
        gm = 5.7 / V x I_B at tt. The DAC reference rose to 15 uA.
      - thd bench records thd_f0_dbc and thd_f0_low_dbc at every corner.
-       Two-tone IM3 waits for the model (pending).
+       Two-tone IM3 of the model and of one transistor run at tt in
+       make im3-record (doc/im3.rst).
    * - DR2
      - Loop bench with a single w port: a break outside the dda opens only
        the N tie and R1, so an unstable amplifier could pass.
@@ -68,8 +69,9 @@ whether that bench runs today.
      - medium
      - Block bench for g_z with the range switch in place; the model carries
        g_z in w0, damping and DC gain.
-     - lowpass bench (pass_high_db, pass_low_db) runs. The model and its g_z
-       bench are not built yet (pending).
+     - lowpass bench (pass_high_db, pass_low_db) runs. The gm_cell block
+       bench prints g_z at codes 0, 32 and 63, the model carries it, and
+       the model bench compares f0 and Q with the filter (model_f0).
    * - DR6
      - rc_slow_hot, 1 MHz, 100 mVpp. The gm pair's sources rise as the
        threshold falls, leaving the in1 device under 50 mV of Vds at the
@@ -111,8 +113,8 @@ whether that bench runs today.
        forward-path delay, in every bench. The model must use the same
        definition.
      - Unit tests of the extraction, including a biquad with 0.1 rad of
-       added lag and one with an extra pole at 20 f0. The model side waits
-       for the model (pending).
+       added lag and one with an extra pole at 20 f0. The model bench fits
+       model and filter with the same extraction.
 
 3 Findings on the first schematic
 =================================
@@ -231,7 +233,9 @@ named in the table ran outside CI on the same netlists.
    * - DR1
      - THD at 10 MHz and 100 mVpp is -30.7 dBc at rc_fast_cold and -34.8 dBc
        at tt, against the architecture's -45 dBc, and -32.0 dBc in the low range
-       (see S1). IM3 waits for the model.
+       (see S1). Two-tone IM3 at tt on the schematic is -42.0 dBc in band
+       and -41.5 dBc for blockers at 1.5 and 2 f0 (make im3-record); the
+       model misses both by about 20 dB.
      - open, listed
    * - DR2
      - The loop bench breaks w inside vddda: phase margin 61.4 to 73.6
@@ -247,7 +251,8 @@ named in the table ran outside CI on the same netlists.
    * - DR5
      - The pass gain is -0.30 to -0.49 dB, so g_z of the gm_cell (2.7 to
        4.9 uS at code 32 in its block bench) costs more than the 0.2 dB the
-       architecture assumed. The model is not built.
+       architecture assumed. The model carries g_z in the damping and the
+       DC gain; a record of its share is not written yet.
      - open, listed
    * - DR6
      - Least gm_cell and dda pair Vds 133 mV at slow, on the dda (z, n) pair,
@@ -266,9 +271,9 @@ named in the table ran outside CI on the same netlists.
        9.04 to 13.37 MHz.
      - met
    * - R1
-     - The extraction fits the pole pair with a free delay. The model does
-       not exist yet.
-     - model part listed
+     - The extraction fits the pole pair with a free delay, and the model
+       bench fits the model's response with the same extraction.
+     - met
    * - S1
      - THD at f0 unchanged in kind, -30.7 dBc at rc_fast_cold; three
        degenerations and a wider pair recorded.
