@@ -61,7 +61,9 @@ The figures below come from one run of `make signoff` on 2026-12-24, which ran
 were simulated from the netlists extracted from their layouts, and the range
 bank and the resistors from their schematics with estimated wire loads. The
 filter's verdict was SIGNOFF OPEN, with only the model row open, and each drawn
-block ended SIGNOFF PASS. Each figure is the worst over the five corners unless
+block ended SIGNOFF PASS. The model row comes from a later run of .ci/run on
+the same day, in which every configuration, the filter included, ended
+SIGNOFF PASS. Each figure is the worst over the five corners unless
 a corner is named.
 
 | row | limit | result | worst corner |
@@ -79,7 +81,7 @@ a corner is named.
 | THD at 1 MHz, 100 mVpp | -40 dBc | -44.0 dBc | slow |
 | power at code 32, 1.2 V (tt) | 1.0 mW | 0.43 mW | tt |
 | offset sigma, 30 samples (stretch, tt) | 4 mV | 3.96 mV (4.38 mV over 200 samples, missed) | tt |
-| model f0 error | 2% | not built | |
+| model f0 error against the filter, codes 0, 32, 63, both ranges | 2% | 1.16% (0.53% to 1.16% over the corners, from the CI run of .ci/run on 2026-12-24) | slow |
 
 The project's own rows of the same run are listed in the following table.
 
