@@ -64,7 +64,8 @@ tune and range levels    full swing, through up to 1 kOhm
 Each sign-off row was run at the five corners of the specification (tt, slow,
 fast, rc_slow_hot, rc_fast_cold). The worst figure and its corner are listed
 in the following table, all from the extracted run. The model row compares
-the model with the extracted filter at codes 0, 32 and 63 of both ranges.
+the model with the extracted filter at codes 0, 32 and 63 of both ranges,
+in the run of .ci/run on the same day.
 
 =============================================  ===============  =====================  =============
 row                                            limit            result                 worst corner
@@ -79,7 +80,7 @@ voltage-section phase margin                   55 deg           61.4 deg        
 output noise, 10 kHz to 10 MHz                 300 uV rms       149 uV rms             fast
 THD at 1 MHz, 100 mVpp                         -40 dBc          -44.0 dBc              slow
 power at code 32, 1.2 V                        1.0 mW           0.43 mW                tt
-model f0 error against the filter              2%               1.16% (slow run)       slow
+model f0 error against the filter              2%               1.16%                  slow
 =============================================  ===============  =====================  =============
 
 4.2 Trim at every corner
