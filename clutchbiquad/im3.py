@@ -60,15 +60,9 @@ def cubic_from_figures(figures):
 # ------------------------------------------------------------------------------
 
 def node_phasors(params, code, range_name, freq, v_in):
-    """Phasors of out, the gm_cell input and z for an input phasor v_in at freq.
-
-    The model has no public node voltage of z, so z is taken from its node
-    equation with the model's own admittances.
-    """
+    """Phasors of out, the gm_cell input and z for an input phasor v_in at freq."""
     out = v_in * model.response(params, code, range_name, freq)
-    _, gm, _, _, y_z = model._nodes(params, code, range_name, freq, None)
-    drive = v_in - out
-    return out, drive, gm * drive / y_z
+    return out, v_in - out, v_in * model.z_response(params, code, range_name, freq)
 
 
 def im3(params, cubic, code, range_name, f1, f2, v_in):

@@ -233,6 +233,12 @@ def response(params, code, range_name, freq, temperature=None):
     return (feed * y_z + gm * beta / params.r1) / determinant
 
 
+def z_response(params, code, range_name, freq, temperature=None):
+    """V_z / V_in1, from the node equation of z: gm (V_in - V_out) / (Y2 + g_z + s C_z)."""
+    _, gm, _, _, y_z = _nodes(params, code, range_name, freq, temperature)
+    return gm * (1 - response(params, code, range_name, freq, temperature)) / y_z
+
+
 def current_to_out(params, code, range_name, freq, node, temperature=None):
     """V_out per ampere injected into node x (out), z or w (through R1)."""
     s, gm, beta, y_x, y_z = _nodes(params, code, range_name, freq, temperature)
