@@ -32,7 +32,7 @@ LAYOUTS      := $(patsubst scripts/layout_%.py,build/gds/%.gds,$(wildcard script
 
 layout: $(LAYOUTS)
 
-build/gds/%.gds: scripts/layout_%.py
+build/gds/%.gds: scripts/layout_%.py scripts/drawing.py
 	@mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON) scripts/layout_$*.py $@
 

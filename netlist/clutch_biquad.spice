@@ -7,7 +7,8 @@
 *-------------------------------------------------------------------------------
 * Active core and bias
 *-------------------------------------------------------------------------------
-Xcore   in1 out z w in3 w ib_gm ib_dda vdd vss                      vddda
+* N beside P on in3, so V_W = V_Z and both dda pairs share one common mode
+Xcore   in1 out z in3 in3 w ib_gm ib_dda vdd vss                    vddda
 Xbias   ibias tune5 tune4 tune3 tune2 tune1 tune0 ib_gm ib_dda vdd vss  bias_dac
 Xbank   out z in2 in3 range_low vdd vss                             range_bank
 

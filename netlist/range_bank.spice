@@ -23,13 +23,14 @@ Xlift1       mid1      range_low  vdd    vdd  sg13_lv_pmos  w=0.5u   l=0.13u    
 *-------------------------------------------------------------------------------
 * C2 at node z
 *-------------------------------------------------------------------------------
-Xc2          z         in3        cap_cmim               w=28u    l=28u             $ z at 1.6 pF with 0.15 pF outside
-Xsection2    z         b2         cap_cmim               w=58.6u  l=58.6u           $ 5.2 pF, three times node z
+Xc2          z         in3        cap_cmim               w=43u    l=43u             $ z at 3.2 pF, twice the node with N on in3
+Xsection2a   z         b2         cap_cmim               w=58.6u  l=58.6u           $ half of 10.3 pF, 8 pF cmim limit
+Xsection2b   z         b2         cap_cmim               w=58.6u  l=58.6u           $ half of 10.3 pF, 8 pF cmim limit
 
-Xupper2      b2        range_low  mid2   vss  sg13_lv_nmos  w=14u    l=0.13u  ng=4  $ 58 Ohm when hot, half of 130 Ohm
-Xlower2      mid2      range_low  vss    vss  sg13_lv_nmos  w=14u    l=0.13u  ng=4  $ 58 Ohm when hot, half of 130 Ohm
+Xupper2      b2        range_low  mid2   vss  sg13_lv_nmos  w=28u    l=0.13u  ng=8  $ 29 Ohm when hot, scaled with the section
+Xlower2      mid2      range_low  vss    vss  sg13_lv_nmos  w=28u    l=0.13u  ng=8  $ 29 Ohm when hot, scaled with the section
 Xhold2       b2        range_low  z      vdd  sg13_lv_pmos  w=2u     l=0.13u        $ DC path only, b2 follows z
-Xlift2       mid2      range_low  vdd    vdd  sg13_lv_pmos  w=0.5u   l=0.13u        $ carries 35 nA of lower leakage
+Xlift2       mid2      range_low  vdd    vdd  sg13_lv_pmos  w=0.5u   l=0.13u        $ carries 70 nA of lower leakage
 
 *-------------------------------------------------------------------------------
 * range_low pull-down
@@ -50,8 +51,8 @@ Xweak10      weak9     vdd        vss    vss  sg13_lv_nmos  w=0.15u  l=10u      
 *-------------------------------------------------------------------------------
 Cp_in2       in2       vss        95f                                               $ bottom plate, 5% of C1
 Cp_b1        b1        vss        480f                                              $ bottom plate, 5% of the section
-Cp_in3       in3       vss        59f                                               $ bottom plate, 5% of C2
-Cp_b2        b2        vss        257f                                              $ bottom plate, 5% of the section
+Cp_in3       in3       vss        118f                                              $ bottom plate, 5% of C2
+Cp_b2        b2        vss        514f                                              $ bottom plate, 5% of the section
 
 Cw_x         x         vss        20f                                               $ estimated wire load
 Cw_z         z         vss        10f                                               $ estimated wire load
