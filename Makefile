@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all deps build layout rules filter unit signoff test crossings linearity offset-record \
-        noise-record im3-record lp-model datasheet-runs plots clean
+        noise-record im3-record lp-model datasheet-runs plots thd-shares clean
 
 all: build
 
@@ -77,6 +77,14 @@ linearity: build
 	    --at out_scale=1,1.25,1.5,2,2.5,3 --out $(RECORDS)/amplitude | tee $(RECORDS)/amplitude.log
 	signoff sim signoff/clutch_biquad.toml thd -j $(CORES) --corner tt,slow \
 	    --at cm=-60m,-40m,-20m,0,20m,40m,60m --out $(RECORDS)/common_mode | tee $(RECORDS)/common_mode.log
+
+# THD of the gm_cell with an ideal voltage section and of the dda with an
+# ideal transconductor, every corner
+thd-shares: build
+	@mkdir -p $(RECORDS)
+	signoff sim signoff/clutch_biquad.toml thd_gm_share thd_dda_share -j $(CORES) \
+	    --corner tt,slow,fast,rc_slow_hot,rc_fast_cold --out $(RECORDS)/thd_shares \
+	    | tee $(RECORDS)/thd_shares.log
 
 # Offset over 200 fixed-seed mismatch samples at typical
 offset-record: build
