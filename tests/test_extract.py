@@ -7,9 +7,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from clutchbiquad.extract import ExtractionError, _phase_crossing, pole_pair
+from clutchbiquad.extract import ExtractionError, _phase_crossing, corner_and_peaking, pole_pair
 
 CASES = tomllib.loads((Path(__file__).parent / "cases" / "biquads.toml").read_text())["case"]
+PAIRS = tomllib.loads((Path(__file__).parent / "cases" / "pole_pairs.toml").read_text())
+SWEPT = [{"name": f"q{q}_poles_{'_'.join(str(p) for p in poles)}", "q": q, "poles": poles}
+         for q in PAIRS["sweep"]["q"] for poles in PAIRS["sweep"]["poles"]]
+PAIR_TOLERANCE = 0.003
 
 
 def biquad(freq, f0, q, gain=1.0, lag=0.0, pole=0.0, kind="lp"):
@@ -27,6 +31,29 @@ def sweep(f0, points_per_decade=20):
     return np.logspace(np.log10(f0 / 100), np.log10(f0 * 30), int(3.5 * points_per_decade) + 1)
 
 
+def composed(case):
+    """The response of a pole_pairs.toml case on its own sweep."""
+    f0 = case.get("f0", 10e6)
+    freq = sweep(f0, case.get("points_per_decade", 20))
+    s = 2j * np.pi * freq / (2 * np.pi * f0)
+    response = biquad(freq, f0, case["q"])
+    for pole in case.get("poles", []):
+        response = response / (1 + s / pole)
+    if "rhp_zero" in case:
+        zero = case["rhp_zero"]
+        response = response * ((s / zero) ** 2 - s / (zero * case.get("rhp_q", 1.0)) + 1)
+    if "doublet" in case:
+        pole = case["doublet"]
+        response = response * (1 + s / (pole * (1 + case["doublet_gap"]))) / (1 + s / pole)
+    if "feed_db" in case:
+        response = response + 10 ** (case["feed_db"] / 20)
+    if "noise" in case:
+        draw = np.random.default_rng(case["seed"])
+        error = draw.standard_normal(freq.size) + 1j * draw.standard_normal(freq.size)
+        response = response * (1 + case["noise"] * error / np.sqrt(2))
+    return freq, response
+
+
 # ------------------------------------------------------------------------------
 # Known answers
 # ------------------------------------------------------------------------------
@@ -41,6 +68,60 @@ def test_recovers_pole_pair(case):
     assert fit.f0 == pytest.approx(case["f0"], rel=tolerance)
     assert fit.q == pytest.approx(case["q"], rel=2 * tolerance)
     assert fit.gain == pytest.approx(case["gain"], rel=tolerance)
+
+
+def _expected(case):
+    marks = []
+    if "miss" in case:
+        marks.append(pytest.mark.xfail(reason=case["miss"], strict=False))
+    return pytest.param(case, id=case["name"], marks=marks)
+
+
+@pytest.mark.parametrize("case", [_expected(c) for c in SWEPT + PAIRS["case"]])
+def test_dominant_pair_beside_parasitics(case):
+    freq, response = composed(case)
+    fit = pole_pair(freq, response)
+    assert fit.f0 == pytest.approx(case.get("f0", 10e6), rel=PAIR_TOLERANCE)
+    assert fit.q == pytest.approx(case["q"], rel=PAIR_TOLERANCE)
+
+
+def test_old_delay_fit_misread_the_pole_at_5_f0():
+    # a free delay stands in for the pole and reads f0 about 3% low
+    case = {"name": "pole_at_5", "q": 0.707, "poles": [5]}
+    freq, response = composed(case)
+    assert _phase_crossing(freq, response, -90.0) < 0.95 * 10e6
+    assert pole_pair(freq, response).f0 == pytest.approx(10e6, rel=1e-4)
+
+
+# ------------------------------------------------------------------------------
+# -3 dB frequency and peaking
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("q", [0.5, 0.707, 0.9, 1.4])
+def test_corner_and_peaking_of_a_bare_pair(q):
+    freq = sweep(10e6)
+    fit = pole_pair(freq, biquad(freq, 10e6, q))
+    x = 1 - 1 / (2 * q**2)
+    f3db = 10e6 * np.sqrt(x + np.sqrt(x**2 + 1))
+    peaking = 20 * np.log10(q / np.sqrt(1 - 1 / (4 * q**2))) if q > 1 / np.sqrt(2) else 0.0
+    assert fit.f3db == pytest.approx(f3db, rel=1e-6)
+    assert fit.peaking_db == pytest.approx(peaking, abs=1e-6)
+
+
+def test_corner_from_the_samples_alone():
+    freq = sweep(10e6, 200)
+    f3db, peaking = corner_and_peaking(freq, biquad(freq, 10e6, 1 / np.sqrt(2)))
+    assert f3db == pytest.approx(10e6, rel=1e-3)
+    assert peaking == 0.0
+
+
+def test_corner_of_the_response_not_of_the_pair():
+    case = {"name": "pole_at_5", "q": 0.707, "poles": [5]}
+    freq, response = composed(case)
+    fit = pole_pair(freq, response)
+    assert fit.f3db < 0.99 * 10e6
+    assert abs(response[np.argmin(np.abs(freq - fit.f3db))]) == pytest.approx(
+        1 / np.sqrt(2), rel=0.02)
 
 
 def test_lag_case_would_fool_a_minus_90_reading():
