@@ -3,20 +3,27 @@
 #-------------------------------------------------------------------------------
 """Small-signal model of the LP biquad, built from block bench figures.
 
-In the LP wiring in2 and in3 sit at the analog ground, so with V_in on in1
-the two filter nodes obey
+N and P of the dda both sit on in3, so its tracking gains give
+V_W = beta_z V_Z + (beta_p - beta_n) V_in3.  With V_in on in1 the nodes obey
 
-    out:  (Y1 + s C_x + 1/R1 + 1/R2) V_x - V_w / R1 = s C_couple V_in
-    z:    gm (V_in - V_x) = (Y2 + g_z + s C_z) V_z
-    w:    V_w = beta V_z,   beta = beta_z / (1 + beta_n) exp(-s tau) / (1 + s / w3)
+    out:  (Y1 + s C_x + G1 + G2) V_x - G1 V_w - G2 V_in3 = s C_couple V_in + Y1 V_in2
+    z:    gm (V_in - V_x) = (Y2 + g_z + s C_z) V_z - Y2 V_in3
+    w:    V_w = beta V_z + (beta_p - beta_n) V_in3,
+          beta = beta_z exp(-s tau) / (1 + s / w3)
 
-where gm carries the gm_cell's own lag, exp(-s tau_gm) / (1 + s T_gm), Y1 and Y2 are the
-range bank's admittances, C_x and C_z gather the gate, wiring, resistor and
-load capacitance of each node, and C_couple is the part of the gm_cell's inn
-capacitance that returns through inp.  With ideal parts (unit tracking gains,
-no g_z, no lag and no parasitics) this is
+where gm carries the gm_cell's own lag, exp(-s tau_gm) / (1 + s T_gm), Y1 and
+Y2 are the range bank's admittances, C_x and C_z gather the gate, wiring,
+resistor and load capacitance of each node, and C_couple is the part of the
+gm_cell's inn capacitance that returns through inp.  In the LP wiring in2
+and in3 sit at the analog ground, so V_in2 = V_in3 = 0 and
 
-    H = [gm beta / (R1 C1 C2)] / (s^2 + s (1/R1 + 1/R2) / C1 + gm beta / (R1 C1 C2))
+    D     = (Y1 + s C_x + G1 + G2)(Y2 + g_z + s C_z) + G1 gm beta
+    H_LP  = [s C_couple (Y2 + g_z + s C_z) + G1 gm beta] / D
+
+At DC this gives 1 / (1 + g_z (G1 + G2) / (G1 gm beta_z)).  With ideal parts
+(unit tracking gains, no g_z, no lag and no parasitics) it is
+
+    H = [gm / (R1 C1 C2)] / (s^2 + s (G1 + G2) / C1 + gm / (R1 C1 C2))
 """
 
 from dataclasses import dataclass, fields, replace
@@ -33,6 +40,7 @@ BOLTZMANN = 1.380649e-23
 LOAD_OUT = 0.5e-12         # Cload on out
 WIRE_OUT = 20e-15          # Cw_out in clutch_biquad
 WIRE_Z = 10e-15            # Cw_z in clutch_biquad
+BANK_READING = 10e6        # frequency of the range bank bench's high-range reading
 
 
 class ModelError(ValueError):
@@ -67,6 +75,10 @@ class Parameters:
     c2_low: float
     r_switch1: float        # section switch resistance, ohm
     r_switch2: float
+    hold1_c: float          # high range, extra capacitance below the hold doublet at out, F
+    hold1_f: float          # frequency of that doublet's pole, Hz
+    hold2_c: float          # the same at z
+    hold2_f: float
     r1: float               # ohm
     r2: float
     c_r1: float             # substrate capacitance of each resistor, F
@@ -80,7 +92,7 @@ class Parameters:
             numbers = np.ravel(np.asarray(value, dtype=float)) if not isinstance(value, str) else None
             if numbers is None or numbers.size == 0 or not np.all(np.isfinite(numbers)):
                 raise ModelError(f"parameter {field.name} is not a finite number: {value!r}")
-        for name in ("temperature", "r1", "r2", "beta_z", "f3_dda"):
+        for name in ("temperature", "r1", "r2", "beta_z", "f3_dda", "hold1_f", "hold2_f"):
             if getattr(self, name) <= 0:
                 raise ModelError(f"parameter {name} must be positive, got {getattr(self, name)}")
         if self.c1_high <= 0 or self.c2_high <= 0:
@@ -140,6 +152,10 @@ class Parameters:
             c2_low=take("range_bank", "c2_low_pf") * 1e-12,
             r_switch1=take("range_bank", "r_switch1_ohm"),
             r_switch2=take("range_bank", "r_switch2_ohm"),
+            hold1_c=take("range_hold", "hold1_ff") * 1e-15,
+            hold1_f=take("range_hold", "hold1_mhz") * 1e6,
+            hold2_c=take("range_hold", "hold2_ff") * 1e-15,
+            hold2_f=take("range_hold", "hold2_mhz") * 1e6,
             r1=take("resistors", "r1_ohm"),
             r2=take("resistors", "r2_ohm"),
             c_r1=take("resistors", "cr1_ff") * 1e-15,
@@ -188,10 +204,17 @@ def output_conductance(params, current):
 # Node admittances
 # ------------------------------------------------------------------------------
 
-def bank_admittance(c_high, c_low, r_switch, s, range_name):
-    """Range bank at one node: the section joins through its switch in the low range."""
+def bank_admittance(c_high, c_low, r_switch, s, range_name, hold_c=0.0, hold_f=1.0):
+    """Range bank at one node: the section joins through its switch in the low range.
+
+    In the high range the section hangs from the node through the hold PMOS
+    with its bottom plate to vss, which adds hold_c below a doublet at hold_f.
+    c_high is the bank bench's reading at BANK_READING.
+    """
     if range_name == "high":
-        return s * c_high
+        pole = 2 * np.pi * hold_f
+        reading = pole**2 / ((2 * np.pi * BANK_READING)**2 + pole**2)
+        return s * (c_high + hold_c * (pole / (s + pole) - reading))
     if range_name == "low":
         section = c_low - c_high
         return s * c_high + s * section / (1 + s * section * r_switch)
@@ -199,9 +222,8 @@ def bank_admittance(c_high, c_low, r_switch, s, range_name):
 
 
 def tracking_gain(params, s):
-    """W/Z of the dda with n on w."""
-    dc = params.beta_z / (1 + params.beta_n)
-    return dc * np.exp(-s * params.tau_dda) / (1 + s / (2 * np.pi * params.f3_dda))
+    """W/Z of the dda with n and p on in3."""
+    return params.beta_z * np.exp(-s * params.tau_dda) / (1 + s / (2 * np.pi * params.f3_dda))
 
 
 # ------------------------------------------------------------------------------
@@ -219,9 +241,12 @@ def _nodes(params, code, range_name, freq, temperature):
 
     c_x = params.c_load + params.c_inn + (params.c_r1 + params.c_r2) / 2
     c_z = params.c_z_gm + params.c_z_dda + params.c_wire_z
-    y_x = (bank_admittance(params.c1_high, params.c1_low, params.r_switch1, s, range_name)
+    y_x = (bank_admittance(params.c1_high, params.c1_low, params.r_switch1, s, range_name,
+                           params.hold1_c, params.hold1_f)
            + s * c_x + 1 / params.r1 + 1 / params.r2)
-    y_z = bank_admittance(params.c2_high, params.c2_low, params.r_switch2, s, range_name) + g_z + s * c_z
+    y_z = (bank_admittance(params.c2_high, params.c2_low, params.r_switch2, s, range_name,
+                           params.hold2_c, params.hold2_f)
+           + g_z + s * c_z)
     return s, gm, beta, y_x, y_z
 
 
@@ -251,11 +276,11 @@ def current_to_out(params, code, range_name, freq, node, temperature=None):
 
 
 def dc_gain(params, code, temperature=None):
-    """LP gain at DC: 1 / (1 + (1 + beta_n)(1 + R1/R2) g_z / (gm beta_z))."""
+    """LP gain at DC: 1 / (1 + g_z (G1 + G2) / (G1 gm beta_z))."""
     current = bias_current(params, code)
     gm = transconductance(params, current, temperature)
     g_z = output_conductance(params, current)
-    return 1 / (1 + (1 + params.beta_n) * (1 + params.r1 / params.r2) * g_z / (gm * params.beta_z))
+    return 1 / (1 + (1 + params.r1 / params.r2) * g_z / (gm * params.beta_z))
 
 
 def sweep_band(range_name):
@@ -278,4 +303,4 @@ def ideal(params):
                    tau_gm=tuple((i, 0.0) for i, _ in params.tau_gm),
                    c_inn=0.0, c_couple=0.0, c_z_gm=0.0, beta_z=1.0, beta_n=1.0,
                    beta_p=1.0, f3_dda=1e30, tau_dda=0.0, c_z_dda=0.0, c_r1=0.0,
-                   c_r2=0.0, c_load=0.0, c_wire_z=0.0)
+                   c_r2=0.0, hold1_c=0.0, hold2_c=0.0, c_load=0.0, c_wire_z=0.0)

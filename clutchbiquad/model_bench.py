@@ -51,7 +51,67 @@ def block_figures(corner_info, folder):
         if re.search(r"^error:", log, re.M | re.I):
             raise sim.SimulationError(f"block bench {name} reported an error")
         figures[name] = printed_figures(log)
+    figures["dda"].update(follower_figures(corner_info, folder / "dda_follower"))
+    figures["range_hold"] = hold_figures(corner_info, folder / "range_hold")
     return figures
+
+
+# ------------------------------------------------------------------------------
+# W/Z of the dda as wired in the filter
+# ------------------------------------------------------------------------------
+
+# The dda block bench takes its delay with n on w.  In the filter n and p both
+# sit on in3, which halves the loop's feedback, so W/Z is taken here as wired.
+FOLLOWER = """Xdut z agnd agnd w w ib vdd 0 dda
+
+Vsupply vdd  0  {vdd}
+Iib     vdd  ib {ibias}
+Rib     vdd  ib 10Meg
+
+Vagnd   agnd  0     {agnd}
+Vz      z_src agnd  dc 0 ac 1
+Rz      z_src z_r   1k
+Viz     z_r   z     0
+
+XR1     w   c1   0   rppd     w=2u    l=31.45u b=0
+XC1     c1  agnd     cap_cmim w=44.7u l=44.7u
+Cload   w   0    0.5p
+
+.control
+set num_threads=1
+ac dec 40 100k 3G
+let response = v(w) / v(z)
+let response_db = db(response)
+let response_rad = cph(response)
+let corner_db = response_db[0] - 3.0103
+let f3 = -1
+let phase_10m = 1
+let cz_10m = -1
+meas ac f3 when response_db=corner_db fall=1
+meas ac phase_10m find response_rad at=10Meg
+let cz_in = imag(i(viz) / v(z)) / (2 * pi * frequency) * 1e15
+meas ac cz_10m find cz_in at=10Meg
+if f3 > 0 & phase_10m < 0 & cz_10m > 0
+  let delay_ns = -(phase_10m + atan(10Meg / f3)) / (2 * pi * 10Meg) * 1e9
+  let f3_mhz = f3 / 1e6
+  echo "f3_mhz = $&f3_mhz"
+  echo "delay_ns = $&delay_ns"
+  echo "cz_ff = $&cz_10m"
+else
+  echo "error: a measure of the dda follower did not run"
+end
+.endc
+"""
+
+
+def follower_figures(corner_info, folder):
+    """f3, excess delay and z capacitance of W/Z with n and p on the analog ground."""
+    log = sim.run(sim.deck("dda W/Z with n and p on in3", corner_info, FOLLOWER),
+                  folder, "dda_follower")
+    if re.search(r"^error:", log, re.M | re.I):
+        raise sim.SimulationError("the dda follower run reported an error")
+    values = sim.read_values(log, ("f3_mhz", "delay_ns", "cz_ff"))
+    return {name: str(value) for name, value in values.items()}
 
 
 # ------------------------------------------------------------------------------
@@ -93,6 +153,90 @@ def write_lp(params, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
+
+
+# ------------------------------------------------------------------------------
+# Hold branch of the range bank in the high range
+# ------------------------------------------------------------------------------
+
+# In the high range each section hangs from its node through the hold PMOS,
+# with its bottom plate to vss. The branch is a pole-zero doublet a few MHz
+# below f0, which the bank bench's one reading at 10 MHz cannot show.
+HOLD = """\
+Xbank   x z in2 in3 range_pin vdd 0 range_bank
+
+Vsupply vdd   0       {vdd}
+Vrange  range_pin 0   0
+Vagnd   agnd  0       {agnd}
+Ri2     in2   agnd    20
+Ri3     in3   agnd    20
+
+Vx      x_src 0       dc {agnd} ac 1
+Rx      x_src x_feed  100
+Vix     x_feed x      0
+Vz      z_src 0       dc {agnd} ac 0
+Rz      z_src z_feed  100
+Viz     z_feed z      0
+
+.control
+set num_threads=1
+ac dec 20 100k 100Meg
+let y = i(vix) / v(x)
+wrdata y_x.dat y
+destroy all
+alter vx acmag=0
+alter vz acmag=1
+ac dec 20 100k 100Meg
+let y = i(viz) / v(z)
+wrdata y_z.dat y
+.endc
+"""
+
+
+def doublet_fit(freq, admittance):
+    """C(w) = Y / jw fitted by c_inf + r / (jw + a) - jw k: (r / a in F, a / 2 pi in Hz).
+
+    The last term takes up the plates' series resistance (k = C^2 R).
+    """
+    omega = 2 * np.pi * np.asarray(freq, dtype=float)
+    capacitance = np.asarray(admittance) / (1j * omega)
+
+    def solve(a):
+        rows = np.stack([np.ones_like(omega), 1 / (1j * omega + a), -1j * omega], axis=1)
+        stacked = np.concatenate([rows.real, rows.imag])
+        target = np.concatenate([capacitance.real, capacitance.imag])
+        scale = np.linalg.norm(stacked, axis=0)
+        solution, *_ = np.linalg.lstsq(stacked / scale, target, rcond=None)
+        misfit = np.linalg.norm(stacked / scale @ solution - target)
+        return misfit, solution[1] / scale[1]
+
+    grid = np.geomspace(omega[0], omega[-1], 121)
+    k = int(np.argmin([solve(a)[0] for a in grid]))
+    if k in (0, grid.size - 1):
+        raise sim.SimulationError("the hold branch shows no doublet inside the sweep")
+    low, high = np.log(grid[k - 1]), np.log(grid[k + 1])
+    golden = (np.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left, right = high - golden * (high - low), low + golden * (high - low)
+        if solve(np.exp(left))[0] < solve(np.exp(right))[0]:
+            high = right
+        else:
+            low = left
+    a = np.exp(0.5 * (low + high))
+    return solve(a)[1] / a, a / (2 * np.pi)
+
+
+def hold_figures(corner_info, folder):
+    """Extra capacitance below the doublet and its frequency at out (1) and z (2)."""
+    sim.run(sim.deck("range bank hold branch, high range", corner_info, HOLD),
+            folder, "range_hold")
+    values = {}
+    for index, node in ((1, "x"), (2, "z")):
+        freq, admittance = sim.read_complex(folder / f"y_{node}.dat")
+        extra, corner = doublet_fit(freq, admittance)
+        values[f"hold{index}_ff"] = str(extra * 1e15)
+        values[f"hold{index}_mhz"] = str(corner / 1e6)
+    return values
 
 
 def main(argv=None):

@@ -14,7 +14,7 @@ from clutchbiquad import model
 from clutchbiquad.model_bench import printed_figures
 
 ROOT = Path(__file__).resolve().parent.parent
-spec = importlib.util.spec_from_file_location("model_figures", ROOT / "tests" / "cases" / "model_figures.py")
+spec = importlib.util.spec_from_file_location("model_figures", ROOT / "tests" / "cases" / "model_figures_in3.py")
 cases = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(cases)
 
@@ -39,7 +39,7 @@ def test_ideal_model_is_the_analytic_biquad(params, code, range_name):
     gm = model.transconductance(ideal, model.bias_current(ideal, code))
     freq = np.logspace(4, 9, 51)
     s = 2j * np.pi * freq
-    k = gm * 0.5 / (ideal.r1 * c1 * c2)
+    k = gm / (ideal.r1 * c1 * c2)
     analytic = k / (s**2 + s * (1 / ideal.r1 + 1 / ideal.r2) / c1 + k)
     assert np.allclose(model.response(ideal, code, range_name, freq), analytic, rtol=1e-12, atol=0)
 
@@ -48,7 +48,7 @@ def test_ideal_pole_pair_has_the_analytic_f0_and_q(params):
     ideal = model.ideal(params)
     gm = model.transconductance(ideal, model.bias_current(ideal, 32))
     c1, c2 = ideal.c1_high, ideal.c2_high
-    omega0 = np.sqrt(gm * 0.5 / (ideal.r1 * c1 * c2))
+    omega0 = np.sqrt(gm / (ideal.r1 * c1 * c2))
     q = omega0 * c1 * ideal.r1 * ideal.r2 / (ideal.r1 + ideal.r2)
     fit = model.pole_pair(ideal, 32, "high")
     assert fit.f0 == pytest.approx(omega0 / (2 * np.pi), rel=1e-6)

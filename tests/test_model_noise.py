@@ -11,7 +11,7 @@ import pytest
 from clutchbiquad import model, model_noise
 
 ROOT = Path(__file__).resolve().parent.parent
-spec = importlib.util.spec_from_file_location("model_figures", ROOT / "tests" / "cases" / "model_figures.py")
+spec = importlib.util.spec_from_file_location("model_figures", ROOT / "tests" / "cases" / "model_figures_in3.py")
 cases = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(cases)
 
