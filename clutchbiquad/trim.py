@@ -61,6 +61,8 @@ def figures(fits, target, name):
         f"f0_{name}_mhz": f0[code] / 1e6,
         f"f0_{name}_first_mhz": f0[0] / 1e6,
         f"f0_{name}_last_mhz": f0[-1] / 1e6,
+        f"{name}_f3db_mhz": fits[code].f3db / 1e6,
+        f"{name}_peaking_db": fits[code].peaking_db,
     }
 
 
@@ -138,6 +140,8 @@ def main(argv=None):
             print(f"{name} range: code {code}, f0 {values[f'f0_{name}_mhz']:.3f} MHz "
                   f"({values[f'f0_{name}_err_pct']:.2f}% from {target / 1e6:g} MHz), "
                   f"Q {values[f'q_{name}']:.3f}, largest step {values[f'step_{name}_pct']:.2f}%, "
+                  f"-3 dB at {values[f'{name}_f3db_mhz']:.3f} MHz, "
+                  f"peaking {values[f'{name}_peaking_db']:.2f} dB, "
                   f"code 32 {values[f'f0_mid_{name}_err_pct']:.1f}% off, "
                   f"span {values[f'f0_{name}_first_mhz']:.3f} to "
                   f"{values[f'f0_{name}_last_mhz']:.3f} MHz")

@@ -53,7 +53,8 @@ def test_best_code_rejects_garbled_input(bad):
 
 def test_figures_of_one_range():
     f0 = 7.5e6 * (1 + np.arange(64) / 21) ** 0.5
-    fits = [PolePair(f0=f, q=0.6 + code / 1000, gain=1.0, delay=0.0, residual=0.0)
+    fits = [PolePair(f0=f, q=0.6 + code / 1000, gain=1.0, delay=0.0, residual=0.0,
+                     f3db=0.9 * f, peaking_db=code / 100)
             for code, f in enumerate(f0)]
     values = figures(fits, 10e6, "high")
     code = values["code_high"]
@@ -61,3 +62,5 @@ def test_figures_of_one_range():
     assert values["q_high"] == pytest.approx(0.6 + code / 1000)
     assert values["step_high_pct"] == pytest.approx(100 * (np.sqrt(22 / 21) - 1))
     assert values["f0_mid_high_err_pct"] == pytest.approx(abs(f0[32] / 10e6 - 1) * 100)
+    assert values["high_f3db_mhz"] == pytest.approx(0.9 * f0[code] / 1e6)
+    assert values["high_peaking_db"] == pytest.approx(code / 100)
