@@ -118,3 +118,19 @@ datasheet-runs: deps
 # Draws doc/plot_*.png from build/datasheet/*.csv
 plots: deps
 	$(PYTHON) scripts/plot_datasheet.py
+
+#-------------------------------------------------------------------------------
+# LP DC gain of the model against the transistor filter, outside CI
+#-------------------------------------------------------------------------------
+# One trim sweep a corner on the schematics; doc/dc_gain.rst quotes the table
+DC_CORNERS := tt slow fast rc_slow_hot rc_fast_cold
+
+.PHONY: dc-gain-record
+
+dc-gain-record: deps
+	@mkdir -p $(RECORDS)/dc_gain
+	printf '%s\n' $(DC_CORNERS) | xargs -P $(CORES) -I{} sh -c \
+	    '$(PYTHON) -m clutchbiquad.model_bench --corner {} --dc-gain > $(RECORDS)/dc_gain/{}.txt'
+	@{ echo "corner        range code  from_khz   model_db  filter_db    diff_db"; \
+	   cat $(foreach corner,$(DC_CORNERS),$(RECORDS)/dc_gain/$(corner).txt); } > $(RECORDS)/dc_gain.txt
+	@cat $(RECORDS)/dc_gain.txt

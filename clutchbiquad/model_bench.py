@@ -239,10 +239,33 @@ def hold_figures(corner_info, folder):
     return values
 
 
+# ------------------------------------------------------------------------------
+# DC gain at the trimmed code
+# ------------------------------------------------------------------------------
+
+def dc_gain_rows(params, corner_info, folder):
+    """Model and filter LP gain at the trimmed code of each range, in dB.
+
+    The filter's gain is its response at the trim sweep's first point,
+    f0/100, where the pole pair takes off less than 0.001 dB.
+    """
+    fits = trim.sweep(corner_info, folder)
+    rows = []
+    for range_name, (_, target, _, _) in trim.RANGES.items():
+        code, _ = trim.best_code([fit.f0 for fit in fits[range_name]], target)
+        freq, response = sim.read_complex(folder / f"h_{range_name}_{code:02d}.dat")
+        model_db = 20 * np.log10(model.dc_gain(params, code))
+        filter_db = 20 * np.log10(abs(response[0]))
+        rows.append((corner_info["name"], range_name, code, freq[0], model_db, filter_db))
+    return rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", help="corner of the limits file, outside signoff")
     parser.add_argument("--lp-csv", help="write the model LP response here and stop")
+    parser.add_argument("--dc-gain", action="store_true",
+                        help="print the LP DC gain of model and filter at the trimmed codes")
     args = parser.parse_args(argv)
 
     corner_info = sim.corner(args.corner)
@@ -252,6 +275,12 @@ def main(argv=None):
         params = model.Parameters.from_figures(figures, corner_info["temp"])
         if args.lp_csv:
             write_lp(params, args.lp_csv)
+            return 0
+        if args.dc_gain:
+            for corner, range_name, code, first, model_db, filter_db in dc_gain_rows(
+                    params, corner_info, folder / "trim"):
+                print(f"{corner:<13} {range_name:<5} {code:>4} {first / 1e3:>9.0f} "
+                      f"{model_db:>10.3f} {filter_db:>10.3f} {model_db - filter_db:>+10.3f}")
             return 0
         fits = trim.sweep(corner_info, folder / "filter", codes=CODES)
         values = compare(params, fits)
