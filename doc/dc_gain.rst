@@ -43,5 +43,4 @@ rc_fast_cold  low    5     -0.134      -0.127       -0.007
 
 The lowest filter gain is -0.257 dB at rc_slow_hot, inside the 0.3 dB budget,
 and the model reads at most 0.026 dB low (slow), inside 0.05 dB. The model is
-low at every corner because its g_z is read by the gm_cell block bench with z
-held at the analog ground, slightly above the conductance seen in the filter.
+low at every corner, so its g_z / gm lies slightly above that of the filter.
