@@ -36,7 +36,7 @@ class Cubic:
     gm_a1: float        # A/V, gm_cell z current against differential input
     gm_a3: float        # A/V^3
     gm_ib: float        # I_B of that sweep, A
-    dda_b1: float       # V/V, W against z with n on w
+    dda_b1: float       # V/V, W against z with n and p on in3
     dda_b3: float       # V/V^3
 
 

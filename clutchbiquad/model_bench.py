@@ -60,8 +60,9 @@ def block_figures(corner_info, folder):
 # W/Z of the dda as wired in the filter
 # ------------------------------------------------------------------------------
 
-# The dda block bench takes its delay with n on w.  In the filter n and p both
-# sit on in3, which halves the loop's feedback, so W/Z is taken here as wired.
+# The dda block bench takes its delay and its odd fit with n on w. In the
+# filter n and p both sit on in3, which halves the loop's feedback, so W/Z is
+# taken here as wired.
 FOLLOWER = """Xdut z agnd agnd w w ib vdd 0 dda
 
 Vsupply vdd  0  {vdd}
@@ -100,17 +101,41 @@ if f3 > 0 & phase_10m < 0 & cz_10m > 0
 else
   echo "error: a measure of the dda follower did not run"
 end
+
+* w = b0 + b1 vz + b3 vz^3 + b5 vz^5 by least squares over |vz| up to 150 mV
+dc vz -200m 200m 1m
+let fit_span = 0.15
+let vz = v(z) - v(agnd)
+let u = vz / fit_span
+let inside = abs(u) le 1.0001
+let uw = u * inside
+let yw = (v(w) - mean(v(w))) * inside
+let s2 = mean(uw^2)
+let s4 = mean(uw^4)
+let s6 = mean(uw^6)
+let s8 = mean(uw^8)
+let s10 = mean(uw^10)
+let r1 = mean(uw * yw)
+let r3 = mean(uw^3 * yw)
+let r5 = mean(uw^5 * yw)
+let det = s2 * (s6 * s10 - s8 * s8) - s4 * (s4 * s10 - s8 * s6) + s6 * (s4 * s8 - s6 * s6)
+let c1 = (r1 * (s6 * s10 - s8 * s8) - s4 * (r3 * s10 - s8 * r5) + s6 * (r3 * s8 - s6 * r5)) / det
+let c3 = (s2 * (r3 * s10 - r5 * s8) - r1 * (s4 * s10 - s8 * s6) + s6 * (s4 * r5 - r3 * s6)) / det
+let w_fit_a1 = c1 / fit_span
+let w_fit_a3_v2 = c3 / fit_span^3
+echo "w_fit_a1 = $&w_fit_a1"
+echo "w_fit_a3_v2 = $&w_fit_a3_v2"
 .endc
 """
 
 
 def follower_figures(corner_info, folder):
-    """f3, excess delay and z capacitance of W/Z with n and p on the analog ground."""
+    """f3, excess delay, z capacitance and odd fit of W/Z with n and p on the analog ground."""
     log = sim.run(sim.deck("dda W/Z with n and p on in3", corner_info, FOLLOWER),
                   folder, "dda_follower")
     if re.search(r"^error:", log, re.M | re.I):
         raise sim.SimulationError("the dda follower run reported an error")
-    values = sim.read_values(log, ("f3_mhz", "delay_ns", "cz_ff"))
+    values = sim.read_values(log, ("f3_mhz", "delay_ns", "cz_ff", "w_fit_a1", "w_fit_a3_v2"))
     return {name: str(value) for name, value in values.items()}
 
 
