@@ -8,8 +8,12 @@
 
 * The gm_cell is replaced by a linear VCCS, so only the dda distorts.  The real
 * gm_cell still runs, its output held at n, because it loads the bias DAC.
+* Rz stands for the gm_cell's output conductance at code 32 (2.7 to 4.9 uS).
+* Without it z has no DC path, and the operating point ends far outside
+* the supplies.
 .subckt vddda inp inn z n p w ib_gm ib_dda vdd vss
 Ggm     vss  z    inp inn {gm_ideal}
+Rz      z    n    300k
 Xgm     n n z_dummy ib_gm vdd vss               gm_cell
 Vdummy  z_dummy n 0
 Xdda    z n p w w ib_dda vdd vss                dda
