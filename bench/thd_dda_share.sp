@@ -11,9 +11,14 @@
 * Rz stands for the gm_cell's output conductance at code 32 (2.7 to 4.9 uS).
 * Without it z has no DC path, and the operating point ends far outside
 * the supplies.
+* Bclamp gives z the real cell's compliance, 0.1 V inside either rail, and
+* carries no current between. Without it the operating point at fast,
+* rc_slow_hot and rc_fast_cold latched with z near -10 V, where the z
+* devices' gate-drain leakage held stage1 low and out near 1.2 V.
 .subckt vddda inp inn z n p w ib_gm ib_dda vdd vss
 Ggm     vss  z    inp inn {gm_ideal}
 Rz      z    n    300k
+Bclamp  z    vss  i = 1m * (max(v(z, vss) - v(vdd, vss) + 0.1, 0) - max(0.1 - v(z, vss), 0))
 Xgm     n n z_dummy ib_gm vdd vss               gm_cell
 Vdummy  z_dummy n 0
 Xdda    z n p w w ib_dda vdd vss                dda
