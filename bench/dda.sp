@@ -1,9 +1,9 @@
-* dda.sp  dda input gains, open-loop gain and excess delay
+* dda.sp  dda input gains, loop gain and excess delay
 *-------------------------------------------------------------------------------
 * The run switches w_sense and n with parameters. Closed: w_sense on w through
 * 1 mOhm. Open: w_sense keeps the DC level of w through 1 GOhm, and 1 F holds it
 * at the analog ground from 1 Hz up. n is driven through 1 kOhm, or tied to w
-* as in the filter.
+* for the delay and the odd fit.
 .param r_src=1k ac_z=0 ac_n=0 r_sense=1m c_sense=1f r_n=1k r_nw=1e12
 
 Xdut z n p w w_sense ib vdd 0 dda
@@ -59,8 +59,11 @@ let gain = (v(w)[2] - v(w)[0]) / 10m
 set beta_p = "$&gain"
 
 *-------------------------------------------------------------------------------
-* Open-loop gain from z - n, w_sense held at the analog ground
+* Loop gain A(s), w_sense held at the analog ground
 *-------------------------------------------------------------------------------
+* In the filter n sits on in3 beside p, so the voltage section closes through
+* w_sense alone and its loop gain is A(s) itself. A(s) is taken from z - n into
+* R1, C1 and 0.5 pF, and ugf_mhz is its crossover.
 alterparam r_sense=1G
 alterparam c_sense=1
 alterparam ac_z=0.5
