@@ -58,6 +58,7 @@ FAR = 1e4                   # poles beyond this multiple of the top frequency ar
 MISFIT_FLOOR = 1e-5         # misfit below which a higher order gains nothing
 MISFIT_MARGIN = 1.25        # an order within this factor of the best misfit will do
 PAIR_AGREEMENT = 0.002      # f0 and Q of adjacent orders agree within this
+HELD_MISFIT = 1e-3          # misfit a held pair may have when no better order holds
 MIN_Q = 0.25                # below this two real poles are no pair
 MIN_WEIGHT = 0.05           # weight of the lesser real pole of a pair, of K
 
@@ -363,6 +364,13 @@ def _agree(pair, other):
 
 def _choose(results):
     """The lowest order whose misfit is near the best and whose pair holds one order up."""
+    # the lowest order whose pair holds one order up, where it fits well
+    # enough: higher orders can split a doublet beside a near-critical pair
+    # either way
+    for k in range(len(results) - 1):
+        pair, misfit = results[k][3], results[k][2]
+        if pair is not None and misfit <= HELD_MISFIT and _agree(pair, results[k + 1][3]):
+            return results[k]
     best = min(misfit for _, _, misfit, _ in results)
     good = [k for k, (_, _, misfit, pair) in enumerate(results)
             if pair is not None and misfit <= MISFIT_MARGIN * best + MISFIT_FLOOR]

@@ -46,13 +46,16 @@ def thd(folder):
 
 # wrdata columns of the headroom deck, after time and out
 HEADROOM_COLUMNS = {
-    "tail": ["gm_tail1", "gm_tail2", "gm_tail3", "dda_tail_zn", "dda_tail_pw"],
+    "tail": ["gm_tail1", "gm_tail2", "gm_tail3",
+             "dda_tail_z", "dda_tail_n", "dda_tail_p", "dda_tail_w"],
     "pair": ["gm_a1", "gm_a2", "gm_a3", "gm_b1", "gm_b2", "gm_b3",
              "dda_z", "dda_n", "dda_p", "dda_w"],
-    "mirror": ["gm_source_a"],
+    "mirror": ["gm_source_a", "gm_source_b"],
+    "sink": ["gm_sink_out"],
+    "cascode": ["gm_casc_out"],
     "drive": ["dda_drive"],
-    "sink": ["dda_sink"],
-    "cascode": ["dda_sink_casc"],
+    "dda_sink": ["dda_sink"],
+    "dda_cascode": ["dda_sink_casc"],
 }
 HEADROOM_CASES = 4
 
@@ -75,8 +78,10 @@ def headroom(folder):
         "pair_vds_mv": 1e3 * least["pair"],
         "mirror_vsd_mv": 1e3 * least["mirror"],
         "drive_vsd_mv": 1e3 * least["drive"],
-        "sink_vds_mv": 1e3 * least["sink"],
-        "sink_casc_vds_mv": 1e3 * least["cascode"],
+        "gm_sink_vds_mv": 1e3 * least["sink"],
+        "gm_casc_vds_mv": 1e3 * least["cascode"],
+        "sink_vds_mv": 1e3 * least["dda_sink"],
+        "sink_casc_vds_mv": 1e3 * least["dda_cascode"],
         "out_mvpp": 1e3 * swing,
     }
 

@@ -112,3 +112,26 @@ q        = 0.707
 poles    = [20, 40]
 rhp_zero = 30
 feed_db  = -42
+
+# Near-critical pairs with a mirror doublet beside them, as at the lowest
+# codes at rc_slow_hot
+[[case]]
+name     = "near_critical_doublet_below"
+q        = 0.48
+poles    = [6, 10]
+doublet  = 0.9
+doublet_gap = 0.06
+
+[[case]]
+name     = "near_critical_doublet_above"
+q        = 0.5
+poles    = [8]
+doublet  = 1.2
+doublet_gap = 0.08
+
+[[case]]
+name     = "near_critical_wide_doublet"
+q        = 0.47
+poles    = [7, 11]
+doublet  = 0.95
+doublet_gap = 0.1

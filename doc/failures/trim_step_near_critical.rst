@@ -1,0 +1,34 @@
+==============================================
+Trim step misread beside a near-critical pair
+==============================================
+
+Symptom
+=======
+
+With the low range's Q re-centred (section 1 raised to 10.7 pF, section 2
+lowered to 9.2 pF), the trim bench at rc_slow_hot on the schematic read a
+largest high-range step of 18.3% between codes 0 and 1, against the
+specification's 3%. The f0 readings at codes 0 to 4 jumped between 4.7 and
+6.1 MHz while the -3 dB frequency rose smoothly by about 0.2 MHz a code.
+
+Cause
+=====
+
+At the lowest codes at rc_slow_hot the pair has a Q of 0.47 to 0.52, so it
+is two real poles or nearly so, and pole-zero doublets from the range bank's
+hold PMOS and the gm_cell mirrors sit between them (zeros near 4.8, 5.8 and
+16 MHz in fits of order 8 and 9). The fits of highest order placed a doublet
+pole with either real pole, or took a real pole and its doublet as one
+near-real pair, and the order chosen changed from code to code. Fits of order
+4 to 6 absorb the doublets in a misfit of 1e-4 to 5e-4 and agree with the
+next order on the pair. Widening the hold PMOS to 16 um and 48 um moved its
+doublet up but left steps of 2.96% and 3.15%.
+
+Fix
+===
+
+The extraction first takes the lowest order whose misfit is 1e-3 or less and
+whose pair agrees with the next order's within 0.2%, and only then falls back
+to the best fits. On the five recorded sweeps the largest high-range step is
+2.38% to 2.56%, and the trimmed f0 and Q move by 0.1% or less (0.31% at one
+code at rc_fast_cold). The hold PMOS stays at 2 um.
