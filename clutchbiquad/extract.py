@@ -58,7 +58,8 @@ FAR = 1e4                   # poles beyond this multiple of the top frequency ar
 MISFIT_FLOOR = 1e-5         # misfit below which a higher order gains nothing
 MISFIT_MARGIN = 1.25        # an order within this factor of the best misfit will do
 PAIR_AGREEMENT = 0.002      # f0 and Q of adjacent orders agree within this
-HELD_MISFIT = 1e-3          # misfit a held pair may have when no better order holds
+HELD_MISFIT = 2e-3          # misfit of a low order that is taken where it holds
+HELD_AGREEMENT = 0.005      # and agreement of its pair with the next order's
 MIN_Q = 0.25                # below this two real poles are no pair
 MIN_WEIGHT = 0.05           # weight of the lesser real pole of a pair, of K
 
@@ -357,20 +358,20 @@ def _fits(omega, response, scale):
     return results
 
 
-def _agree(pair, other):
-    return (other is not None and abs(pair[0] / other[0] - 1) < PAIR_AGREEMENT
-            and abs(pair[1] / other[1] - 1) < PAIR_AGREEMENT)
+def _agree(pair, other, within=PAIR_AGREEMENT):
+    return (other is not None and abs(pair[0] / other[0] - 1) < within
+            and abs(pair[1] / other[1] - 1) < within)
 
 
 def _choose(results):
     """The lowest order whose misfit is near the best and whose pair holds one order up."""
-    # the lowest order whose pair holds one order up, where it fits well
-    # enough: higher orders can split a doublet beside a near-critical pair
-    # either way
-    for k in range(len(results) - 1):
-        pair, misfit = results[k][3], results[k][2]
-        if pair is not None and misfit <= HELD_MISFIT and _agree(pair, results[k + 1][3]):
-            return results[k]
+    # Beside a near-critical pair the fits of highest order can split a
+    # doublet either way, so the lowest order that fits well enough and whose
+    # pair holds at the next order that gives one comes first
+    paired = [result for result in results if result[3] is not None]
+    for result, above in zip(paired, paired[1:]):
+        if result[2] <= HELD_MISFIT and _agree(result[3], above[3], HELD_AGREEMENT):
+            return result
     best = min(misfit for _, _, misfit, _ in results)
     good = [k for k, (_, _, misfit, pair) in enumerate(results)
             if pair is not None and misfit <= MISFIT_MARGIN * best + MISFIT_FLOOR]
