@@ -1,27 +1,21 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# layout_dda.py  draws the dda from the kit's PCells
+# layout_dda.py  dda layout from the kit's PCells
 # ------------------------------------------------------------------------------
 """Draw the dda: python3 scripts/layout_dda.py build/gds/dda.gds
 
 The script also writes doc/layout_dda.png.
 """
 
-import os
 import re
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-KLAYOUT = Path(os.environ.get("KLAYOUT_PATH")
-               or Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout")
-sys.path += [str(KLAYOUT / "python"), str(KLAYOUT / "python/pycell4klayout-api/source/python")]
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gds_picture  # noqa: E402
+from drawing import PAD, Drawing  # noqa: E402
 
+ROOT = Path(__file__).resolve().parent.parent
 PNG = ROOT / "doc" / "layout_dda.png"
 
 # ------------------------------------------------------------------------------
@@ -29,15 +23,16 @@ PNG = ROOT / "doc" / "layout_dda.png"
 # ------------------------------------------------------------------------------
 #            kind    w        l        fingers  units
 DEVICES = {
-    "pair":   ("nmos", "12u",   "0.13u",  6,       4),    # a side, four sides
-    "tail":   ("nmos", "10u",   "1u",     2,       2),    # a tail
-    "sink":   ("nmos", "10u",   "1u",     2,       15),   # and the bias diode
-    "casc":   ("nmos", "10u",   "0.5u",   2,       15),   # and the bias cascode
-    "mirror": ("pmos", "13u",   "0.25u",  4,       2),    # diodes, and as many loads
-    "drive":  ("pmos", "8u",    "0.15u",  2,       23),
-    "null":   ("rppd", "1u",    "9u",     None,    1),
+    "pair":   ("nmos", "24u",   "0.13u",  12,      4),    # a side, four sides
+    "tail":   ("nmos", "20u",   "1u",     4,       2),    # a source, four sources
+    "sink":   ("nmos", "10u",   "1u",     2,       21),   # and the bias diode
+    "casc":   ("nmos", "10u",   "0.5u",   2,       21),   # and the bias cascode
+    "mirror": ("pmos", "26u",   "0.25u",  8,       4),    # diodes, and as many loads
+    "drive":  ("pmos", "8u",    "0.15u",  2,       32),
+    "degen":  ("rppd", "1u",    "14u",    None,    1),    # each pair
+    "null":   ("rppd", "1u",    "30u",    None,    1),
     "shift":  ("rppd", "0.5u",  "40u",    None,    1),
-    "miller": ("cmim", "12.2u", "12.2u",  None,    1),
+    "miller": ("cmim", "8.6u",  "8.6u",   None,    1),
 }
 
 
@@ -58,52 +53,39 @@ def microns(name, key):
 UNITS = {name: row[4] for name, row in DEVICES.items()}
 
 # netlist groups (X<group>_<index>) drawn by each table entry
-GROUPS = {"pair": ["z", "n", "p", "w"], "tail": ["tail_zn", "tail_pw"], "sink": ["sink"],
-          "casc": ["sink_casc"], "mirror": ["mirror", "load"], "drive": ["drive"]}
+GROUPS = {"pair": ["z", "n", "p", "w"], "tail": ["tail_z", "tail_n", "tail_p", "tail_w"],
+          "sink": ["sink"], "casc": ["sink_casc"], "mirror": ["mirror", "load"], "drive": ["drive"]}
+SINGLES = {"degen": ["deg_zn", "deg_pw"], "null": ["null"], "shift": ["bias_shift"], "miller": ["comp"]}
 
 
 def check_table():
     """The table must agree with the netlist in sizes and unit counts."""
-    found = {}
+    found, single = {}, {}
     for line in (ROOT / "netlist" / "dda.spice").read_text().splitlines():
         match = re.match(r"X([a-z_]+?)_([0-9]+)\s.*w=(\S+)\s+l=(\S+)\s+ng=(\S+)", line)
         if match:
             group, _, width, length, fingers = match.groups()
             found.setdefault(group, []).append((width, length, int(fingers)))
+        match = re.match(r"X([a-z_]+)\s.*\s(rppd|cap_cmim)\s+w=(\S+)\s+l=(\S+)", line)
+        if match:
+            single[match.group(1)] = (match.group(3), match.group(4))
     for name, groups in GROUPS.items():
         _, width, length, fingers, units = DEVICES[name]
         for group in groups:
             assert found.get(group) == [(width, length, fingers)] * units, f"{name} differs from X{group}"
+    for name, instances in SINGLES.items():
+        _, width, length, _, _ = DEVICES[name]
+        for instance in instances:
+            assert single.get(instance) == (width, length), f"{name} differs from X{instance}"
+
+
 PAIR, TAIL, SINK, CASC = device("pair"), device("tail"), device("sink"), device("casc")
 MIRROR, DRIVE = device("mirror"), device("drive")
-NULL, SHIFT, MILLER = device("null"), device("shift"), device("miller")
+DEGEN, NULL, SHIFT, MILLER = device("degen"), device("null"), device("shift"), device("miller")
 
 # ------------------------------------------------------------------------------
-# Layers and wiring rules, um
+# Wiring rules, um
 # ------------------------------------------------------------------------------
-LAYERS = {
-    "Activ":      (1, 0),
-    "GatPoly":    (5, 0),
-    "Cont":       (6, 0),
-    "Metal1":     (8, 0),
-    "Via1":       (19, 0),
-    "Metal2":     (10, 0),
-    "Metal2.pin": (10, 2),
-    "Via2":       (29, 0),
-    "Metal3":     (30, 0),
-    "Metal3.pin": (30, 2),
-    "Via3":       (49, 0),
-    "Metal4":     (50, 0),
-    "Via4":       (66, 0),
-    "Metal5":     (67, 0),
-    "TopVia1":    (125, 0),
-    "TopMetal1":  (126, 0),
-    "NWell":      (31, 0),
-    "pSD":        (14, 0),
-}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-CUTS   = ["Via1", "Via2", "Via3", "Via4"]
-
 GAP        = 0.50  # Activ to Activ in a row
 RAIL_GAP   = 0.70  # Activ to tap Activ
 RAIL       = 1.00  # tap width
@@ -111,80 +93,12 @@ EDGE       = 0.85  # Activ edge to the nearest channel track
 PITCH      = 0.52  # track pitch, Metal2 tracks and Metal3 lines
 WIRE       = 0.29  # track and line width, as wide as a pad so that pads leave no notch
 OVER_FIRST = 0.25  # first track over a device, from its gate side
-VIA        = 0.19
-PAD        = 0.29  # metal round a via on a track or strip
-STACK_PAD  = 0.40  # metal round a via in a stack, for the least area
 STUB       = 0.20
 BUS        = 1.00
 WELL       = 1.00  # NWell beyond the PMOS rows, over the ntap cells' own
 RPPD_END   = 0.28  # rppd body end to the centre of its contact
 TOP_PAD    = 1.64  # TopMetal1 round the TopVia1
-
-
-def nm(value):
-    return int(round(value * 1000))
-
-
-class Drawing:
-    def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.layout.technology_name = "sg13g2"
-        self.top = self.layout.create_cell("dda")
-        self.layer = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
-        self.devices = {}
-        self.tracks = {}   # (net, y): x of every via on a Metal2 track
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.top.shapes(self.layer[layer]).insert(
-            db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
-
-    def square(self, layer, x, y, size):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def label(self, layer, text, x, y, size=0.6):
-        self.square(layer, x, y, size)
-        self.top.shapes(self.layer[layer]).insert(db.Text(text, db.Trans(nm(x), nm(y))))
-
-    def via(self, level, x, y, pad=PAD):
-        """Via<level> from Metal<level> to Metal<level+1>."""
-        self.square(CUTS[level - 1], x, y, VIA)
-        self.square(METALS[level - 1], x, y, pad)
-        self.square(METALS[level], x, y, pad)
-
-    def stack(self, x, y, low, high):
-        for level in range(low, high):
-            self.via(level, x, y, STACK_PAD)
-
-    def pcell(self, kind, params):
-        key = (kind, tuple(sorted(params.items())))
-        if key not in self.devices:
-            cell = self.layout.create_cell(kind, "SG13_dev", params)
-            self.devices[key] = (cell, self.geometry(cell))
-        return self.devices[key]
-
-    def geometry(self, cell):
-        def boxes(name):
-            region = db.Region(cell.begin_shapes_rec(self.layer[name])).merged()
-            return sorted((polygon.bbox() for polygon in region.each()), key=lambda box: box.left)
-        to_um = self.layout.dbu
-        activ = boxes("Activ")
-        return {
-            "width": activ[0].width() * to_um if activ else 0.0,
-            "height": activ[0].height() * to_um if activ else 0.0,
-            "strips": [box.center().x * to_um for box in boxes("Metal1")],
-            "fingers": [(box.left * to_um, box.right * to_um) for box in boxes("GatPoly")],
-        }
-
-    def place(self, cell, x, y, flip=False, rotate=False):
-        if flip:
-            trans = db.Trans(db.Trans.M0, nm(x), nm(y))
-        else:
-            trans = db.Trans(1 if rotate else 0, False, nm(x), nm(y))
-        self.top.insert(db.CellInstArray(cell.cell_index(), trans))
-
-    def track(self, net, y, x):
-        self.tracks.setdefault((net, round(y, 3)), []).append(x)
+LINE_MIN   = 0.60  # least length of a Metal2 or Metal3 piece, for its minimum area
 
 
 # ------------------------------------------------------------------------------
@@ -314,60 +228,65 @@ def dummy(device):
     return (device, None)
 
 
-# ------------------------------------------------------------------------------
-# First stage: tails, both input pairs, PMOS mirror
-# ------------------------------------------------------------------------------
-# Each input row holds two units of every side at mirrored columns, and the
-# second row swaps neighbours, so that the four sides share one centroid.
-SIDES = {"z": ("stage1", "z", "tail_zn"), "n": ("mirror", "n", "tail_zn"),
-         "p": ("stage1", "p", "tail_pw"), "w": ("mirror", "w_sense", "tail_pw")}
-UPPER_ORDER = ["z", "n", "p", "w", "w", "p", "n", "z"]
-LOWER_ORDER = ["n", "z", "w", "p", "p", "w", "z", "n"]
 
-PAIR_OVER   = {"mirror": OVER_FIRST, "tail_zn": OVER_FIRST + PITCH,
-               "tail_pw": OVER_FIRST + 2 * PITCH, "stage1": OVER_FIRST + 3 * PITCH}
-TAIL_OVER   = {"tail_zn": OVER_FIRST + PITCH, "tail_pw": OVER_FIRST + 3 * PITCH}
+
+# ------------------------------------------------------------------------------
+# First stage: split tails, both input pairs, PMOS mirror
+# ------------------------------------------------------------------------------
+# Each pair has a row of its own, its two sides in the order ABBAABBA, so that
+# both sides share one centroid. The tails interleave the four sources about
+# the same centre.
+SIDES = {"z": ("stage1", "z", "src_z"), "n": ("mirror", "n", "src_n"),
+         "p": ("stage1", "p", "src_p"), "w": ("mirror", "w_sense", "src_w")}
+ZN_ORDER   = ["z", "n", "n", "z", "z", "n", "n", "z"]
+PW_ORDER   = ["p", "w", "w", "p", "p", "w", "w", "p"]
+TAIL_ORDER = ["z", "n", "p", "w", "w", "p", "n", "z"]
+
+ZN_OVER     = {"mirror": OVER_FIRST, "src_z": OVER_FIRST + PITCH,
+               "src_n": OVER_FIRST + 2 * PITCH, "stage1": OVER_FIRST + 3 * PITCH}
+PW_OVER     = {"mirror": OVER_FIRST, "src_p": OVER_FIRST + PITCH,
+               "src_w": OVER_FIRST + 2 * PITCH, "stage1": OVER_FIRST + 3 * PITCH}
+TAIL_OVER   = {"src_z": OVER_FIRST + PITCH, "src_n": OVER_FIRST + 2 * PITCH,
+               "src_p": OVER_FIRST + 3 * PITCH, "src_w": OVER_FIRST + 4 * PITCH}
 MIRROR_OVER = {"mirror": OVER_FIRST, "stage1": OVER_FIRST + 2 * PITCH}
 
 
 def first_stage(drawing, x, buses):
+    for order in (ZN_ORDER, PW_ORDER):
+        for name in set(order):
+            assert order.count(name) == UNITS["pair"]
     for name in SIDES:
-        assert UPPER_ORDER.count(name) + LOWER_ORDER.count(name) == UNITS["pair"]
+        assert TAIL_ORDER.count(name) == UNITS["tail"]
 
-    def input_row(order):
+    def input_row(order, over):
         return Row(drawing, [dummy(PAIR)] + [(PAIR, *SIDES[name]) for name in order] + [dummy(PAIR)],
-                   x, "vss", PAIR_OVER)
+                   x, "vss", over)
 
-    lower, upper = input_row(LOWER_ORDER), input_row(UPPER_ORDER)
-    extent = (x, lower.right)
-    zn, pw = (TAIL, "tail_zn", "bias", "vss"), (TAIL, "tail_pw", "bias", "vss")
-    half = UNITS["tail"] // 2
-    tail_slots = [dummy(TAIL)] + [zn] * half + [pw] * UNITS["tail"] + [zn] * half + [dummy(TAIL)]
+    zn_row, pw_row = input_row(ZN_ORDER, ZN_OVER), input_row(PW_ORDER, PW_OVER)
+    extent = (x, zn_row.right)
+    tail_slots = [dummy(TAIL)] + [(TAIL, SIDES[name][2], "bias", "vss") for name in TAIL_ORDER] + [dummy(TAIL)]
     tail_pitch = Row(drawing, tail_slots, 0.0, "vss", TAIL_OVER).pitch
     tails = Row(drawing, tail_slots, centred(tail_slots, tail_pitch, *extent), "vss", TAIL_OVER)
 
     diode, load = (MIRROR, "mirror", "mirror", "vdd"), (MIRROR, "stage1", "mirror", "vdd")
-    half = UNITS["mirror"] // 2
-    mirror_slots = ([dummy(MIRROR)] + [diode] * half + [load] * UNITS["mirror"]
-                    + [diode] * (UNITS["mirror"] - half) + [dummy(MIRROR)])
+    mirror_slots = [dummy(MIRROR)] + [diode, load, load, diode, diode, load, load, diode] + [dummy(MIRROR)]
+    assert mirror_slots.count(diode) == mirror_slots.count(load) == UNITS["mirror"]
     mirror_pitch = Row(drawing, mirror_slots, 0.0, "vdd", MIRROR_OVER).pitch
     mirror = Row(drawing, mirror_slots, centred(mirror_slots, mirror_pitch, *extent), "vdd", MIRROR_OVER)
 
-    inputs = ["z", "n", "p", "w_sense"]
-    levels_tb, rail_ab, _ = draw_pair(drawing, tails, lower, RAIL / 2, ["bias"] + inputs, "ptap1",
+    levels_tz, rail_ab, _ = draw_pair(drawing, tails, zn_row, RAIL / 2, ["bias", "z", "n"], "ptap1",
                                       extent, buses["vss"])
-    levels_am, rail_top, mirror_base = draw_pair(drawing, upper, mirror, rail_ab, inputs, "ntap1",
+    levels_pm, rail_top, mirror_base = draw_pair(drawing, pw_row, mirror, rail_ab, ["p", "w_sense"], "ntap1",
                                                  extent, buses["vdd"])
     drawing.box("NWell", extent[0] - WELL, mirror_base - 0.31 - 0.20,
                 extent[1] + WELL, rail_top + RAIL / 2 + 0.50)
-    return merge(levels_tb, levels_am), (rail_ab, rail_top)
+    return merge(levels_tz, levels_pm), (rail_ab, rail_top)
 
 
-# ------------------------------------------------------------------------------
 # Second stage: sinks under their cascodes, drive PMOS
 # ------------------------------------------------------------------------------
-# The bias diode and its cascode take one sink column, so the 15 sinks and
-# their cascodes fill two rows of eight each.
+# The bias diode and its cascode take one sink column, so the 21 sinks and
+# their cascodes fill two rows of eleven each.
 SINK_OVER  = {"sink_mid": OVER_FIRST + PITCH, "bias_mid": OVER_FIRST + 3 * PITCH}
 CASC_OVER  = {"bias": OVER_FIRST, "sink_mid": OVER_FIRST + PITCH,
               "bias_mid": OVER_FIRST + 2 * PITCH, "w": OVER_FIRST + 4 * PITCH}
@@ -424,7 +343,11 @@ def draw_line(drawing, net, x, levels, label=False):
     for level in levels:
         drawing.via(2, x, level)
         drawing.track(net, level, x)
-    drawing.box("Metal3", x - WIRE / 2, min(levels) - PAD / 2, x + WIRE / 2, max(levels) + PAD / 2)
+    low, high = min(levels) - PAD / 2, max(levels) + PAD / 2
+    if high - low < LINE_MIN:
+        low = (low + high - LINE_MIN) / 2
+        high = low + LINE_MIN
+    drawing.box("Metal3", x - WIRE / 2, low, x + WIRE / 2, high)
     if label:
         drawing.label("Metal3.pin", net, x, min(levels), WIRE)
 
@@ -435,11 +358,21 @@ def draw_tracks(drawing):
 
 
 # ------------------------------------------------------------------------------
+
+
+# ------------------------------------------------------------------------------
 # Block
 # ------------------------------------------------------------------------------
+def contacts(name, x, y):
+    """Both contact centres of an rppd laid along x with its body's right end at x."""
+    end = microns(name, "l") + RPPD_END
+    middle = y + microns(name, "w") / 2
+    return (x - end, middle), (x + RPPD_END, middle)
+
+
 def build(drawing):
     left_bus = -2.0 - BUS / 2
-    first_width = Row(drawing, [dummy(PAIR)] * (len(UPPER_ORDER) + 2), 0.0, "vss", {}).right
+    first_width = Row(drawing, [dummy(PAIR)] * (len(ZN_ORDER) + 2), 0.0, "vss", {}).right
     shift_x = first_width + 2.0
     second_x = shift_x + 4.0
     second_width = Row(drawing, [dummy(SINK)] * (sink_columns() + 2), 0.0, "vss", {}).right
@@ -459,12 +392,27 @@ def build(drawing):
 
     # first-stage lines at the centre of the input rows
     centre = first_width / 2
-    names = ["tail_zn", "stage1", "z", "n", "p", "w_sense", "mirror", "tail_pw"]
+    names = ["stage1", "z", "n", "p", "w_sense", "mirror"]
     stage1_level = second["stage1"][0]
     for index, net in enumerate(names):
         x = centre + (index - (len(names) - 1) / 2) * PITCH
         levels = first[net] + ([stage1_level] if net == "stage1" else [])
         draw_line(drawing, net, x, levels, label=net in ("z", "n", "p", "w_sense"))
+
+    # degeneration rppd over the mirror, mirror images about the centre, each
+    # end on a Metal3 line down to its tail and pair tracks
+    degen, _ = drawing.pcell(*DEGEN)
+    degen_y = rail_mirror + RAIL / 2 + 1.0
+    inner = 5.4
+    right_end = {"zn": centre - inner, "pw": centre + inner + microns("degen", "l")}
+    ends = {"zn": ("src_z", "src_n"), "pw": ("src_w", "src_p")}
+    for pair, x in right_end.items():
+        drawing.place(degen, x, degen_y, rotate=True)
+        for net, (end_x, end_y) in zip(ends[pair], contacts("degen", x, degen_y)):
+            drawing.via(1, end_x, end_y)
+            drawing.box("Metal2", end_x - WIRE / 2, end_y - LINE_MIN / 2, end_x + WIRE / 2, end_y + LINE_MIN / 2)
+            draw_line(drawing, net, end_x, first[net] + [end_y])
+    degen_top = degen_y + microns("degen", "w")
 
     # second-stage lines near its left edge; bias_mid over the bias column
     bias_level = first["bias"][0]
@@ -487,30 +435,35 @@ def build(drawing):
     drawing.via(1, shift_x, shift_top)
     drawing.track("ib", shift_top, shift_x)
 
-    # nulling rppd, stage1 end on the drive gate track
-    null_x = centre + 2.5
-    null, _ = drawing.pcell(*NULL)
-    null_bottom = stage1_level - microns("null", "l") - 2 * RPPD_END
-    drawing.place(null, null_x, null_bottom + RPPD_END)
-    null_x += microns("null", "w") / 2
-    drawing.via(1, null_x, stage1_level)
-    drawing.track("stage1", stage1_level, null_x)
-
-    # Miller capacitor: top plate by TopMetal1 to the rppd, bottom plate by a
-    # Metal5 tab to the drive drain track
+    # Miller capacitor at the left under the stage1 track, its bottom plate
+    # carried by a Metal5 tab to the drive drain track
     cap, _ = drawing.pcell(*MILLER)
     side = microns("miller", "l")
-    cap_x = null_x + 3.5
-    drawing.place(cap, cap_x, stage1_level - 1.0 - side)
-    drawing.stack(null_x, null_bottom, 1, 5)
-    drawing.square("Metal5", null_x, null_bottom, 1.0)
-    drawing.square("TopVia1", null_x, null_bottom, 0.42)
-    drawing.box("TopMetal1", null_x - TOP_PAD / 2, null_bottom - TOP_PAD / 2,
-                cap_x + 2.0, null_bottom + TOP_PAD / 2)
+    cap_x, cap_y = 2.0, stage1_level - 1.0 - side
+    assert cap_y < drive_w - 0.3 and drive_w + 0.3 < cap_y + side
+    drawing.place(cap, cap_x, cap_y)
     tab_x = second_x - 1.0
     drawing.box("Metal5", cap_x + side, drive_w - 0.30, tab_x + 0.30, drive_w + 0.30)
     drawing.stack(tab_x, drive_w, 2, 5)
     drawing.track("w", drive_w, tab_x)
+
+    # nulling rppd beside the capacitor: top plate by TopMetal1 from its left
+    # end, stage1 by a Metal1 stub from its right end
+    null, _ = drawing.pcell(*NULL)
+    null_y = cap_y + 2.5
+    assert null_y + microns("null", "w") + 1.1 < drive_w and null_y > degen_top + 1.0
+    miller_x = cap_x + side + 1.6
+    null_right = miller_x + microns("null", "l") + RPPD_END
+    drawing.place(null, null_right, null_y, rotate=True)
+    (miller_x, miller_y), (stage1_x, stage1_y) = contacts("null", null_right, null_y)
+    drawing.stack(miller_x, miller_y, 1, 5)
+    drawing.square("Metal5", miller_x, miller_y, 1.0)
+    drawing.square("TopVia1", miller_x, miller_y, 0.42)
+    drawing.box("TopMetal1", cap_x + side - 2.0, miller_y - TOP_PAD / 2,
+                miller_x + TOP_PAD / 2, miller_y + TOP_PAD / 2)
+    drawing.box("Metal1", stage1_x - 0.15, stage1_y, stage1_x + 0.15, stage1_level)
+    drawing.via(1, stage1_x, stage1_level)
+    drawing.track("stage1", stage1_level, stage1_x)
 
     draw_tracks(drawing)
     return drawing
@@ -518,8 +471,7 @@ def build(drawing):
 
 if __name__ == "__main__":
     output = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "gds" / "dda.gds"
-    output.parent.mkdir(parents=True, exist_ok=True)
     check_table()
-    drawing = build(Drawing())
-    drawing.layout.write(str(output))
+    drawing = build(Drawing("dda"))
+    drawing.write(output)
     gds_picture.save(output, PNG, "scripts/layout_dda.py", 900, 700)
