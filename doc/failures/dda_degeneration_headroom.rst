@@ -63,7 +63,38 @@ headroom note).
 Fix
 ===
 
-None adopted. The common-tail pairs stay, because the tail Vds row of the
-specification binds and the budget of -45 dBc at f0 is out of reach at slow
-even with an ideal dda. The miss is listed in signoff/pending with its best
-figure.
+Degenerated pairs on split tails were adopted once n moved to in3 beside p,
+which halves the excursion of z and raises its trough. Each side is 96 um
+wide, so that the pairs run deeper in weak inversion, with 3.6 kOhm between
+the sources. Schematic runs of the filter gave the following figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+     - Bench and corner
+   * - THD at f0, dda share (ideal gm_cell), high / low range
+     - -57.8 / -62.7 dBc
+     - thd_dda_share, slow
+   * - THD at f0, whole filter, high / low range
+     - -48.4 / -46.2 dBc
+     - thd, slow
+   * - THD at f0, whole filter, high / low range
+     - -48.3 / -48.7 dBc
+     - thd, rc_fast_cold
+   * - THD at 1 MHz, whole filter
+     - -56.0 dBc
+     - thd, slow
+   * - least dda tail Vds, 100 mVpp at 1 MHz and at f0
+     - 169.6 mV
+     - headroom, slow
+   * - least dda pair Vds, same runs
+     - 225.8 mV
+     - headroom, slow
+   * - phase margin, high range
+     - 64.9 deg
+     - loop, rc_fast_cold
+
+The headroom bench still reads the old common tails, so the tail and pair
+figures come from a copy of it that reads the four source nodes.
