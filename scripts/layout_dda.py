@@ -99,6 +99,7 @@ WELL       = 1.00  # NWell beyond the PMOS rows, over the ntap cells' own
 RPPD_END   = 0.28  # rppd body end to the centre of its contact
 TOP_PAD    = 1.64  # TopMetal1 round the TopVia1
 LINE_MIN   = 0.60  # least length of a Metal2 or Metal3 piece, for its minimum area
+DEGEN_GAP  = 5.40  # array centre to the inner end of each degeneration rppd
 
 
 # ------------------------------------------------------------------------------
@@ -228,8 +229,6 @@ def dummy(device):
     return (device, None)
 
 
-
-
 # ------------------------------------------------------------------------------
 # First stage: split tails, both input pairs, PMOS mirror
 # ------------------------------------------------------------------------------
@@ -283,6 +282,7 @@ def first_stage(drawing, x, buses):
     return merge(levels_tz, levels_pm), (rail_ab, rail_top)
 
 
+# ------------------------------------------------------------------------------
 # Second stage: sinks under their cascodes, drive PMOS
 # ------------------------------------------------------------------------------
 # The bias diode and its cascode take one sink column, so the 21 sinks and
@@ -403,8 +403,7 @@ def build(drawing):
     # end on a Metal3 line down to its tail and pair tracks
     degen, _ = drawing.pcell(*DEGEN)
     degen_y = rail_mirror + RAIL / 2 + 1.0
-    inner = 5.4
-    right_end = {"zn": centre - inner, "pw": centre + inner + microns("degen", "l")}
+    right_end = {"zn": centre - DEGEN_GAP, "pw": centre + DEGEN_GAP + microns("degen", "l")}
     ends = {"zn": ("src_z", "src_n"), "pw": ("src_w", "src_p")}
     for pair, x in right_end.items():
         drawing.place(degen, x, degen_y, rotate=True)
