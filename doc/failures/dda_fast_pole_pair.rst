@@ -26,7 +26,7 @@ Fix
 ===
 
 None in the dda, whose loop and THD figures meet their budgets at fast. The
-extraction must take two real poles of similar weight as the dominant pair
-near Q = 0.5. Until it does, the noise figure at fast was taken with the
-bench's own noise deck at code 16, the code nearest 10 MHz among the codes
-that fit, which gave 163 uV rms.
+extraction now takes the lowest rational fit that fits within 2e-3 and whose
+pair holds at the next order, which keeps the near-critical pair whole (note
+on the trim step beside a near-critical pair). The trim bench on the extracted
+dda then fits every code at fast, with a largest high-range step of 2.60%.

@@ -27,8 +27,10 @@ doublet up but left steps of 2.96% and 3.15%.
 Fix
 ===
 
-The extraction first takes the lowest order whose misfit is 1e-3 or less and
-whose pair agrees with the next order's within 0.2%, and only then falls back
-to the best fits. On the five recorded sweeps the largest high-range step is
-2.38% to 2.56%, and the trimmed f0 and Q move by 0.1% or less (0.31% at one
-code at rc_fast_cold). The hold PMOS stays at 2 um.
+The extraction first takes the lowest order whose misfit is 2e-3 or less and
+whose pair agrees within 0.5% with that of the next order that gives one, and
+only then falls back to the best fits. On the recorded schematic sweeps the
+largest high-range step is then 2.50% to 2.61%, the codes near Q = 0.5 rise
+monotonically, and f0 and Q at the other codes move by 0.25% or less. The
+trim bench on the extracted dda gives largest steps of 2.53% to 2.69% at the
+five corners. The hold PMOS stays at 2 um.
