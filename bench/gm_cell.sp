@@ -1,6 +1,7 @@
 * gm_cell.sp  transconductance and output conductance of the gm_cell
 *-------------------------------------------------------------------------------
 .param code=32 tie=0 ac_in=1 ac_inn=0 ac_z=0
+.param a_p=0 a_n=0 a_z=0 cm=0 f_sig=10Meg
 
 Xdut inp inn zpin ib vdd 0 gm_cell
 
@@ -14,16 +15,16 @@ Xdut inp inn zpin ib vdd 0 gm_cell
 Vsupply vdd     0      {vdd}
 Ib      vdd     ib     {ibias * 0.075 * (17 + code)}
 Rb      vdd     ib     10Meg
-Vcm     cm      0      {agnd}
-Vdiff   inp_src cm     dc 0 ac {ac_in}
+Vcm     cm      0      {agnd + cm}
+Vdiff   inp_src cm     dc 0 ac {ac_in} sin(0 {a_p} {f_sig} 0 0 0)
 Einn    inn_e   cm     cm inp_src {tie}
-Vinn    inn_src inn_e  dc 0 ac {ac_inn}
+Vinn    inn_src inn_e  dc 0 ac {ac_inn} sin(0 {a_n} {f_sig} 0 0 -90)
 Rinp    inp_src inp_r  1k
 Vpinp   inp_r   inp    0
 Rinn    inn_src inn_r  1k
 Vpinn   inn_r   inn    0
 Vprobe  zpin    z      0
-Vz      z       0      dc {agnd} ac {ac_z}
+Vz      z       0      dc {agnd} ac {ac_z} sin({agnd} {a_z} {f_sig} 0 0 -56)
 Cz      z       0      1.6p
 
 .options method=gear reltol=1e-4
@@ -32,7 +33,63 @@ Cz      z       0      1.6p
 Hnoise  znoise  0      vprobe 1
 .control
 set num_threads=1
-save i(vprobe)
+save i(vprobe) v(vdd) v(z) v(xdut.sink_in) v(xdut.sink_gate) v(xdut.sink_low)
+
+*-------------------------------------------------------------------------------
+* Sink tracking, systematic offset and headroom at codes 0, 32 and 63
+*-------------------------------------------------------------------------------
+* sink_track is sink_in less z, which sets the Vsd of source_b against that of
+* source_a. offset is the current into z at zero input over gm, which is the
+* systematic offset of out in the filter. The transients put the filter's
+* waveforms at f0 on the cell for 100 mVpp at out (in1 71 mV, out 50 mV at
+* -90 deg, z 75 mV at -56 deg, all peak), with the in1 common mode at both
+* ends of its window. least_vds is the smallest Vds or Vsd of the copies, the
+* level shift, the cascode and the output sink over both. The input sink is a
+* diode and always keeps its Vgs.
+foreach bias_code 0 32 63
+  alterparam code=$bias_code
+  alterparam ac_in=1
+  alterparam ac_z=0
+  alterparam a_p=0
+  alterparam a_n=0
+  alterparam a_z=0
+  alterparam cm=0
+  reset
+  dc vdiff -1m 1m 1m
+  let sink_track_mv = 1e3 * (v(xdut.sink_in)[1] - v(z)[1])
+  let offset_mv = 1e3 * i(vprobe)[1] * 2m / (i(vprobe)[2] - i(vprobe)[0])
+  echo "sink_track_mv_code$bias_code = $&sink_track_mv"
+  echo "offset_mv_code$bias_code = $&offset_mv"
+  set least = 1e4
+  foreach common -20m 20m
+    alterparam a_p=71m
+    alterparam a_n=50m
+    alterparam a_z=75m
+    alterparam cm=$common
+    set name = sink_track_f0_cm_high_mv_code
+    if $common < 0
+      set name = sink_track_f0_cm_low_mv_code
+    end
+    reset
+    tran 0.2n 400n 200n 0.2n
+    let vds = v(vdd) - v(z)
+    let others = v(vdd) - v(xdut.sink_in)
+    let vds = vds * (vds le others) + others * (vds gt others)
+    let others = v(xdut.sink_in) - v(xdut.sink_gate)
+    let vds = vds * (vds le others) + others * (vds gt others)
+    let others = v(z) - v(xdut.sink_low)
+    let vds = vds * (vds le others) + others * (vds gt others)
+    let others = v(xdut.sink_low)
+    let vds = vds * (vds le others) + others * (vds gt others)
+    let low = 1e3 * vecmin(vds)
+    if low < $least
+      set least = "$&low"
+    end
+    let track_signal = mean(v(xdut.sink_in) - v(z)) * 1e3
+    echo "$name$bias_code = $&track_signal"
+  end
+  echo "least_vds_mv_code$bias_code = $least"
+end
 
 *-------------------------------------------------------------------------------
 * gm and g_z at codes 0, 32 and 63

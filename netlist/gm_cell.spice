@@ -37,13 +37,36 @@ Xsource_a    z          side_a     vdd        vdd    sg13_lv_pmos   w=96u    l=0
 Xsource_b    sink_in    side_b     vdd        vdd    sg13_lv_pmos   w=96u    l=0.5u   ng=24
 
 *-------------------------------------------------------------------------------
+* Level shift into the sink
+*-------------------------------------------------------------------------------
+* sink_in must sit where z sits, so that source_b and source_a see the same
+* Vsd. A PMOS common-gate stage on the outer tails puts it at the tails' mean
+* plus a PMOS Vsg, which follows the input common mode less an NMOS Vgs plus a
+* PMOS Vsg at every corner. It lands 0 to 45 mV above z. The halves on tail1
+* and tail3 cancel their differential swing, and their well is sink_in, so the
+* body effect does not move the shift with the supply.
+Xshift_1     sink_gate  tail1      sink_in    sink_in sg13_lv_pmos  w=192u   l=0.3u   ng=48 $ wide and short, low Vsg
+Xshift_3     sink_gate  tail3      sink_in    sink_in sg13_lv_pmos  w=192u   l=0.3u   ng=48
+
+*-------------------------------------------------------------------------------
 * Cascoded NMOS sink
 *-------------------------------------------------------------------------------
-* The stacked diodes put sink_in near the analog ground, so source_b and
-* source_a see about the same Vsd and the mirrors add little offset.
-Xcasc_in     sink_in    sink_in    sink_mid   vss    sg13_lv_nmos   w=3u     l=0.5u   ng=1  $ narrow, lifts sink_in to about 0.7 V
-Xsink_in     sink_mid   sink_mid   vss        vss    sg13_lv_nmos   w=12u    l=0.5u   ng=2
-Xcasc_out    z          sink_in    sink_low   vss    sg13_lv_nmos   w=3u     l=0.5u   ng=1
-Xsink_out    sink_low   sink_mid   vss        vss    sg13_lv_nmos   w=12u    l=0.5u   ng=2
+* The sink runs in strong inversion, where a given Vt error costs less current
+* than in weak inversion. Its Vgs at code 63 and slow must stay under z less
+* 150 mV, which sets W/L = 3.
+Xsink_in     sink_gate  sink_gate  vss        vss    sg13_lv_nmos   w=6u     l=2u     ng=1  $ 12 um2, for offset
+Xcasc_out    z          casc_bias  sink_low   vss    sg13_lv_nmos   w=12u    l=1u     ng=2  $ long, little DIBL
+Xsink_out    sink_low   sink_gate  vss        vss    sg13_lv_nmos   w=6u     l=2u     ng=1
+
+*-------------------------------------------------------------------------------
+* Cascode bias
+*-------------------------------------------------------------------------------
+* One finger off each PMOS diode gives I_B / 24 whatever the signal. The
+* replica sink and cascode run at the densities of the sink and its cascode,
+* so sink_low sits within about 45 mV of sink_gate and both sinks see one Vds.
+Xbias_a      casc_bias  side_a     vdd        vdd    sg13_lv_pmos   w=4u     l=0.5u   ng=1
+Xbias_b      casc_bias  side_b     vdd        vdd    sg13_lv_pmos   w=4u     l=0.5u   ng=1
+Xbias_casc   casc_bias  casc_bias  bias_mid   vss    sg13_lv_nmos   w=1.5u   l=1u     ng=1
+Xbias_sink   bias_mid   bias_mid   vss        vss    sg13_lv_nmos   w=0.5u   l=2u     ng=1
 
 .ends gm_cell
