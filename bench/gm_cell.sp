@@ -24,7 +24,7 @@ Vpinp   inp_r   inp    0
 Rinn    inn_src inn_r  1k
 Vpinn   inn_r   inn    0
 Vprobe  zpin    z      0
-Vz      z       0      dc {agnd} ac {ac_z} sin({agnd} {a_z} {f_sig} 0 0 -56)
+Vz      z       0      dc {agnd} ac {ac_z} sin({agnd + 1.25 * cm} {a_z} {f_sig} 0 0 -56)
 Cz      z       0      1.6p
 
 .options method=gear reltol=1e-4
@@ -43,9 +43,9 @@ save i(vprobe) v(vdd) v(z) v(xdut.sink_in) v(xdut.sink_gate) v(xdut.sink_low)
 * systematic offset of out in the filter. The transients put the filter's
 * waveforms at f0 on the cell for 100 mVpp at out (in1 71 mV, out 50 mV at
 * -90 deg, z 75 mV at -56 deg, all peak), with the in1 common mode at both
-* ends of its window. least_vds is the smallest Vds or Vsd of the copies, the
-* level shift, the cascode and the output sink over both. The input sink is a
-* diode and always keeps its Vgs.
+* ends of its window and z 1.25 times as far off the analog ground. least_vds
+* is the smallest Vds or Vsd of the copies, the level shift, the cascode and
+* the output sink over both. The input sink is a diode and keeps its Vgs.
 foreach bias_code 0 32 63
   alterparam code=$bias_code
   alterparam ac_in=1

@@ -6,13 +6,15 @@
 *-------------------------------------------------------------------------------
 * Tail mirror
 *-------------------------------------------------------------------------------
-* Tails of 9, 4 and 9 fingers against a 22-finger diode split I_B as
+* Tails of 18, 8 and 18 fingers against a 44-finger diode split I_B as
 * 0.41 : 0.18 : 0.41. With the 18:1 skew this ratio gave the lowest THD in a
-* DC sweep of the triplet, -52 dBc for 87 mV peak at tt.
-Xdiode       ib         ib         vss        vss    sg13_lv_nmos   w=44u    l=2u     ng=22 $ 2 um units, wide for a low tail Vdsat
-Xtail_1      tail1      ib         vss        vss    sg13_lv_nmos   w=18u    l=2u     ng=9
-Xtail_2      tail2      ib         vss        vss    sg13_lv_nmos   w=8u     l=2u     ng=4
-Xtail_3      tail3      ib         vss        vss    sg13_lv_nmos   w=18u    l=2u     ng=9
+* DC sweep of the triplet, -52 dBc for 87 mV peak at tt. A mismatch between
+* the outer tails is an input offset, so the tails are twice the area that
+* the ratio needs.
+Xdiode       ib         ib         vss        vss    sg13_lv_nmos   w=88u    l=2u     ng=44 $ 2 um units, wide for a low tail Vdsat
+Xtail_1      tail1      ib         vss        vss    sg13_lv_nmos   w=36u    l=2u     ng=18
+Xtail_2      tail2      ib         vss        vss    sg13_lv_nmos   w=16u    l=2u     ng=8
+Xtail_3      tail3      ib         vss        vss    sg13_lv_nmos   w=36u    l=2u     ng=18
 
 *-------------------------------------------------------------------------------
 * Triplet
@@ -30,43 +32,47 @@ Xbig_n       side_b     inn        tail3      vss    sg13_lv_nmos   w=72u    l=0
 * PMOS mirrors
 *-------------------------------------------------------------------------------
 * The pair drains see Early voltages near 1 V, so no pair drain is the output.
-* Side a is copied into z, side b into the NMOS sink.
-Xload_a      side_a     side_a     vdd        vdd    sg13_lv_pmos   w=96u    l=0.5u   ng=24 $ wide, low Vsg keeps the pair drains high
-Xload_b      side_b     side_b     vdd        vdd    sg13_lv_pmos   w=96u    l=0.5u   ng=24
-Xsource_a    z          side_a     vdd        vdd    sg13_lv_pmos   w=96u    l=0.5u   ng=24 $ Early voltage about 7 V
-Xsource_b    sink_in    side_b     vdd        vdd    sg13_lv_pmos   w=96u    l=0.5u   ng=24
+* Side a is copied into z, side b into the NMOS sink. The mirror gates set the
+* pole on the side nodes, whose lag raises Q at rc_slow_hot, so L is short.
+Xload_a      side_a     side_a     vdd        vdd    sg13_lv_pmos   w=96u    l=0.3u   ng=24 $ wide, low Vsg keeps the pair drains high
+Xload_b      side_b     side_b     vdd        vdd    sg13_lv_pmos   w=96u    l=0.3u   ng=24
+Xsource_a    z          side_a     vdd        vdd    sg13_lv_pmos   w=96u    l=0.3u   ng=24
+Xsource_b    sink_in    side_b     vdd        vdd    sg13_lv_pmos   w=96u    l=0.3u   ng=24
 
 *-------------------------------------------------------------------------------
 * Level shift into the sink
 *-------------------------------------------------------------------------------
-* sink_in must sit where z sits, so that source_b and source_a see the same
-* Vsd. A PMOS common-gate stage on the outer tails puts it at the tails' mean
-* plus a PMOS Vsg, which follows the input common mode less an NMOS Vgs plus a
-* PMOS Vsg at every corner. It lands 0 to 45 mV above z. The halves on tail1
-* and tail3 cancel their differential swing, and their well is sink_in, so the
-* body effect does not move the shift with the supply.
-Xshift_1     sink_gate  tail1      sink_in    sink_in sg13_lv_pmos  w=192u   l=0.3u   ng=48 $ wide and short, low Vsg
-Xshift_3     sink_gate  tail3      sink_in    sink_in sg13_lv_pmos  w=192u   l=0.3u   ng=48
+* sink_in must follow z, so that source_b and source_a see the same Vsd. An
+* NMOS follower on z drives a PMOS common-gate stage, so sink_in sits an NMOS
+* Vgs less a PMOS Vsg off z, 10 to 45 mV above it at every corner and code.
+* The copies' Early currents then cancel in z, which leaves g_z to the
+* cascode. The shift's gate and well move with its source, so its capacitance
+* injects nothing into the sink.
+Xtail_f      follow     ib         vss        vss    sg13_lv_nmos   w=8u     l=2u     ng=4  $ I_B / 11
+Xfollow      vdd        z          follow     vss    sg13_lv_nmos   w=2u     l=0.5u   ng=1
+Xshift       sink_gate  follow     sink_in    sink_in sg13_lv_pmos  w=48u    l=0.3u   ng=12 $ wide and short, low Vsg
 
 *-------------------------------------------------------------------------------
 * Cascoded NMOS sink
 *-------------------------------------------------------------------------------
 * The sink runs in strong inversion, where a given Vt error costs less current
-* than in weak inversion. Its Vgs at code 63 and slow must stay under z less
-* 150 mV, which sets W/L = 3.
-Xsink_in     sink_gate  sink_gate  vss        vss    sg13_lv_nmos   w=6u     l=2u     ng=1  $ 12 um2, for offset
+* than in weak inversion. Its Vgs at code 63 and slow must stay under the
+* trough of z less 150 mV, which sets W/L = 4. Its gate area trades the
+* offset against the mirror pole.
+Xsink_in     sink_gate  sink_gate  vss        vss    sg13_lv_nmos   w=6u     l=1.5u   ng=2  $ 9 um2, for offset
 Xcasc_out    z          casc_bias  sink_low   vss    sg13_lv_nmos   w=12u    l=1u     ng=2  $ long, little DIBL
-Xsink_out    sink_low   sink_gate  vss        vss    sg13_lv_nmos   w=6u     l=2u     ng=1
+Xsink_out    sink_low   sink_gate  vss        vss    sg13_lv_nmos   w=6u     l=1.5u   ng=2
 
 *-------------------------------------------------------------------------------
 * Cascode bias
 *-------------------------------------------------------------------------------
 * One finger off each PMOS diode gives I_B / 24 whatever the signal. The
-* replica sink and cascode run at the densities of the sink and its cascode,
-* so sink_low sits within about 45 mV of sink_gate and both sinks see one Vds.
-Xbias_a      casc_bias  side_a     vdd        vdd    sg13_lv_pmos   w=4u     l=0.5u   ng=1
-Xbias_b      casc_bias  side_b     vdd        vdd    sg13_lv_pmos   w=4u     l=0.5u   ng=1
-Xbias_casc   casc_bias  casc_bias  bias_mid   vss    sg13_lv_nmos   w=1.5u   l=1u     ng=1
-Xbias_sink   bias_mid   bias_mid   vss        vss    sg13_lv_nmos   w=0.5u   l=2u     ng=1
+* replica sink runs at the sink's density and the replica cascode at two
+* thirds of the cascode's. sink_low then sits within about 40 mV of sink_gate,
+* so both sinks see nearly one Vds, and the cascode keeps 150 mV at slow.
+Xbias_a      casc_bias  side_a     vdd        vdd    sg13_lv_pmos   w=4u     l=0.3u   ng=1
+Xbias_b      casc_bias  side_b     vdd        vdd    sg13_lv_pmos   w=4u     l=0.3u   ng=1
+Xbias_casc   casc_bias  casc_bias  bias_mid   vss    sg13_lv_nmos   w=2u     l=1u     ng=1
+Xbias_sink   bias_mid   bias_mid   vss        vss    sg13_lv_nmos   w=0.5u   l=1.5u   ng=1
 
 .ends gm_cell
