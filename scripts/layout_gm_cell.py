@@ -5,15 +5,9 @@
 import os
 import sys
 
-KLAYOUT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
-sys.path += [os.path.join(KLAYOUT, "python"),
-             os.path.join(KLAYOUT, "python", "pycell4klayout-api", "source", "python")]
-
-import pya
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import Drawing, db  # noqa: E402
 import gds_picture  # noqa: E402
-import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 
 #-------------------------------------------------------------------------------
 # Devices, as in netlist/gm_cell.spice
@@ -23,24 +17,30 @@ import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 # z; the other devices need single fingers for their patterns.
 #  name          kind     w      l     ng  per   drain      gate       source
 DEVICES = {
-    "diode":     ("nmos", 44.0,  2.0,  22,  1,  "ib",       "ib",       "vss"),
-    "tail_1":    ("nmos", 18.0,  2.0,   9,  1,  "tail1",    "ib",       "vss"),
-    "tail_2":    ("nmos",  8.0,  2.0,   4,  1,  "tail2",    "ib",       "vss"),
-    "tail_3":    ("nmos", 18.0,  2.0,   9,  1,  "tail3",    "ib",       "vss"),
-    "big_p":     ("nmos", 72.0,  0.5,  18,  1,  "side_a",   "inp",      "tail1"),
-    "small_n":   ("nmos",  4.0,  0.5,   1,  1,  "side_b",   "inn",      "tail1"),
-    "mid_p":     ("nmos", 28.0,  0.5,   7,  1,  "side_a",   "inp",      "tail2"),
-    "mid_n":     ("nmos", 28.0,  0.5,   7,  1,  "side_b",   "inn",      "tail2"),
-    "small_p":   ("nmos",  4.0,  0.5,   1,  1,  "side_a",   "inp",      "tail3"),
-    "big_n":     ("nmos", 72.0,  0.5,  18,  1,  "side_b",   "inn",      "tail3"),
-    "load_a":    ("pmos", 96.0,  0.5,  24,  2,  "side_a",   "side_a",   "vdd"),
-    "load_b":    ("pmos", 96.0,  0.5,  24,  2,  "side_b",   "side_b",   "vdd"),
-    "source_a":  ("pmos", 96.0,  0.5,  24,  2,  "z",        "side_a",   "vdd"),
-    "source_b":  ("pmos", 96.0,  0.5,  24,  2,  "sink_in",  "side_b",   "vdd"),
-    "casc_in":   ("nmos",  3.0,  0.5,   1,  1,  "sink_in",  "sink_in",  "sink_mid"),
-    "sink_in":   ("nmos", 12.0,  0.5,   2,  1,  "sink_mid", "sink_mid", "vss"),
-    "casc_out":  ("nmos",  3.0,  0.5,   1,  1,  "z",        "sink_in",  "sink_low"),
-    "sink_out":  ("nmos", 12.0,  0.5,   2,  1,  "sink_low", "sink_mid", "vss"),
+    "diode":     ("nmos", 88.0,  2.0,  44,  1,  "ib",        "ib",        "vss"),
+    "tail_1":    ("nmos", 36.0,  2.0,  18,  1,  "tail1",     "ib",        "vss"),
+    "tail_2":    ("nmos", 16.0,  2.0,   8,  1,  "tail2",     "ib",        "vss"),
+    "tail_3":    ("nmos", 36.0,  2.0,  18,  1,  "tail3",     "ib",        "vss"),
+    "tail_f":    ("nmos",  8.0,  2.0,   4,  1,  "follow",    "ib",        "vss"),
+    "big_p":     ("nmos", 72.0,  0.5,  18,  1,  "side_a",    "inp",       "tail1"),
+    "small_n":   ("nmos",  4.0,  0.5,   1,  1,  "side_b",    "inn",       "tail1"),
+    "mid_p":     ("nmos", 28.0,  0.5,   7,  1,  "side_a",    "inp",       "tail2"),
+    "mid_n":     ("nmos", 28.0,  0.5,   7,  1,  "side_b",    "inn",       "tail2"),
+    "small_p":   ("nmos",  4.0,  0.5,   1,  1,  "side_a",    "inp",       "tail3"),
+    "big_n":     ("nmos", 72.0,  0.5,  18,  1,  "side_b",    "inn",       "tail3"),
+    "load_a":    ("pmos", 96.0,  0.3,  24,  2,  "side_a",    "side_a",    "vdd"),
+    "load_b":    ("pmos", 96.0,  0.3,  24,  2,  "side_b",    "side_b",    "vdd"),
+    "source_a":  ("pmos", 96.0,  0.3,  24,  2,  "z",         "side_a",    "vdd"),
+    "source_b":  ("pmos", 96.0,  0.3,  24,  2,  "sink_in",   "side_b",    "vdd"),
+    "bias_a":    ("pmos",  4.0,  0.3,   1,  1,  "casc_bias", "side_a",    "vdd"),
+    "bias_b":    ("pmos",  4.0,  0.3,   1,  1,  "casc_bias", "side_b",    "vdd"),
+    "follow":    ("nmos",  2.0,  0.5,   1,  1,  "vdd",       "z",         "follow"),
+    "shift":     ("pmos", 48.0,  0.3,  12,  2,  "sink_gate", "follow",    "sink_in"),
+    "sink_in":   ("nmos",  6.0,  1.5,   2,  1,  "sink_gate", "sink_gate", "vss"),
+    "sink_out":  ("nmos",  6.0,  1.5,   2,  1,  "sink_low",  "sink_gate", "vss"),
+    "bias_sink": ("nmos",  0.5,  1.5,   1,  1,  "bias_mid",  "bias_mid",  "vss"),
+    "casc_out":  ("nmos", 12.0,  1.0,   2,  1,  "z",         "casc_bias", "sink_low"),
+    "bias_casc": ("nmos",  2.0,  1.0,   1,  1,  "casc_bias", "casc_bias", "bias_mid"),
 }
 
 PORTS = ["inp", "inn", "z", "ib", "vdd", "vss"]
@@ -66,21 +66,17 @@ TIE_HEIGHT     = 1.0
 TIE_GAP        = 0.70
 WELL_MARGIN    = 1.20
 CHANNEL_GAP    = 1.00
+WELL_GAP       = 2.00
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
-    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Metal3.pin": (30, 2), "NWell": (31, 0),
-}
-NET_ORDER = ["vss", "ib", "tail1", "tail2", "tail3", "inp", "inn", "side_a",
-             "vdd", "side_b", "sink_mid", "sink_in", "sink_low", "z"]
+NET_ORDER = ["vss", "ib", "tail1", "tail2", "tail3", "inp", "inn", "side_a", "vdd", "side_b",
+             "follow", "sink_in", "sink_gate", "sink_low", "bias_mid", "casc_bias", "z"]
 
 # Tracks of a row are stacked outwards in this order. A rail lies between
 # side_a and side_b, whose coupling counts twice for a differential signal,
 # and z lies beside side_a, where coupling gives negative feedback.
-MIRROR_NODES = {"side_a", "side_b", "sink_in"}
-TRACK_ORDER = ["side_b", "vss", "vdd", "side_a", "z", "sink_in", "ib", "tail1",
-               "tail2", "tail3", "inp", "inn", "sink_mid", "sink_low"]
+MIRROR_NODES = {"side_a", "side_b", "sink_in", "sink_gate"}
+TRACK_ORDER = ["side_b", "vss", "vdd", "side_a", "z", "sink_in", "ib", "tail1", "tail2", "tail3",
+               "inp", "inn", "follow", "sink_gate", "sink_low", "bias_mid", "casc_bias"]
 
 
 #-------------------------------------------------------------------------------
@@ -126,7 +122,9 @@ def triplet_rows(pairs):
 
     Each column holds a device over its counterpart, and the right half is the
     left half turned by 180 degrees, so every even device is centred exactly.
-    The odd fingers of up to two pairs fill the two centre columns."""
+    The odd fingers of up to two pairs fill the two centre columns, each pair
+    on a diagonal, so that its two fingers are turned into each other about
+    the true centre of the array."""
     columns = spread({a: units(a) // 2 for a, _ in pairs if units(a) > 1})
     partner = dict(pairs)
     partner.update({b: a for a, b in pairs})
@@ -137,7 +135,7 @@ def triplet_rows(pairs):
     odd = [(a, b) for a, b in pairs if units(a) % 2]
     assert len(odd) <= 2
     odd += [("dummy", "dummy")] * (2 - len(odd))
-    centre = [(odd[0][0], odd[1][0]), (odd[0][1], odd[1][1])]
+    centre = [(odd[1][0], odd[0][1]), (odd[0][0], odd[1][1])]
     right = [(lower, upper) for upper, lower in reversed(left)]
     array = left + centre + right
     return [column[1] for column in array], [column[0] for column in array]
@@ -151,44 +149,17 @@ def with_dummies(row):
 #-------------------------------------------------------------------------------
 # Layout helpers
 #-------------------------------------------------------------------------------
-class Block:
-    def __init__(self, name):
-        self.layout = pya.Layout()
-        self.layout.dbu = 0.001
-        self.layout.technology_name = "sg13g2"
-        self.top = self.layout.create_cell(name)
-        self.layer = {key: self.layout.layer(*number) for key, number in LAYERS.items()}
-        self.devices = {}
-        self.tracks = []
-
-    def box(self, layer, x0, y0, x1, y1):
-        self.top.shapes(self.layer[layer]).insert(
-            pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-    def square(self, layer, x, y, half):
-        self.box(layer, x - half, y - half, x + half, y + half)
-
-    def pcell(self, kind, params, x, y):
-        key = (kind, tuple(sorted(params.items())))
-        if key not in self.devices:
-            self.devices[key] = self.layout.create_cell(kind, "SG13_dev", params)
-        cell = self.devices[key]
-        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-        return cell
-
-    def geometry(self, cell):
-        """Contact strip centres, source first, and the gate span, in cell units."""
-        strips = sorted({round(shape.dbox.center().x, 3) for shape in
-                         cell.shapes(self.layer["Metal1"]).each() if shape.is_box()})
-        poly = cell.dbbox_per_layer(self.layer["GatPoly"])
-        width = cell.dbbox_per_layer(self.layer["Activ"]).width()
-        return strips, poly.left, poly.right, width
+class Block(Drawing):
+    def device(self, kind, params, x, y):
+        """Place a PCell; its contact strip centres, gate span and width, in cell units."""
+        cell, shape = self.pcell(kind, params)
+        self.place(cell, x, y)
+        left = min(finger[0] for finger in shape["fingers"])
+        right = max(finger[1] for finger in shape["fingers"])
+        return sorted(round(strip, 3) for strip in shape["strips"]), left, right, shape["width"]
 
     def via1(self, x, y):
-        self.square("Via1", x, y, VIA / 2)
-
-    def track(self, net, y, x):
-        self.tracks.append((net, round(y, 3), x))
+        self.square("Via1", x, y, VIA)
 
 
 #-------------------------------------------------------------------------------
@@ -219,8 +190,7 @@ def draw_row(block, row, x0, edge, gate_up, sd_tracks, gate_tracks):
             width = total / count
         params = {"w": f"{width * per:.3f}u", "l": f"{length:.3f}u", "ng": str(per)}
         y0 = edge - width if gate_up else edge
-        cell = block.pcell(kind, params, x, y0)
-        strips, poly_left, poly_right, cell_width = block.geometry(cell)
+        strips, poly_left, poly_right, cell_width = block.device(kind, params, x, y0)
         assert abs(cell_width + UNIT_GAP - unit_pitch(row)) < 1e-6
 
         # gate bar, contact and stub
@@ -228,7 +198,7 @@ def draw_row(block, row, x0, edge, gate_up, sd_tracks, gate_tracks):
         gate_x = x + (poly_left + poly_right) / 2
         contact_y = edge + sign * 0.50
         block.box("GatPoly", x + poly_left, edge + sign * 0.18, x + poly_right, contact_y + sign * 0.15)
-        block.square("Cont", gate_x, contact_y, 0.08)
+        block.square("Cont", gate_x, contact_y, 0.16)
         target = gate_tracks[gate]
         block.box("Metal1", gate_x - STUB_WIDTH / 2, contact_y - sign * 0.13,
                   gate_x + STUB_WIDTH / 2, target + sign * VIA_END)
@@ -263,6 +233,11 @@ def row_nets(row, role):
         else:
             nets.update(DEVICES[name][5:8:2] if role == "sd" else DEVICES[name][6:7])
     return sorted(nets, key=TRACK_ORDER.index)
+
+
+def row_width(row):
+    """Extent of a row with the lower row's half-pitch shift, plus a margin."""
+    return (len(row) + 0.5) * unit_pitch(row) + 1.0
 
 
 def row_height(row):
@@ -306,10 +281,11 @@ def draw_group(block, x0, y, bottom, top):
     return max(upper_tracks.values())
 
 
-def draw_tie(block, kind, x0, x1, y):
-    """A substrate or well tie strip, joined to its rail by one via."""
-    net = "vss" if kind == "ptap1" else "vdd"
-    block.pcell(kind, {"w": f"{x1 - x0:.3f}u", "l": f"{TIE_HEIGHT:.3f}u"}, x0, y)
+def draw_tie(block, kind, x0, x1, y, net=None):
+    """A substrate or well tie strip, joined to its net by one via."""
+    net = net or ("vss" if kind == "ptap1" else "vdd")
+    cell, _ = block.pcell(kind, {"w": f"{x1 - x0:.3f}u", "l": f"{TIE_HEIGHT:.3f}u"})
+    block.place(cell, x0, y)
     block.via1(x0 + 0.5, y + TIE_HEIGHT / 2)
     block.track(net, y + TIE_HEIGHT / 2, x0 + 0.5)
     return y + TIE_HEIGHT
@@ -321,13 +297,13 @@ def draw_tie(block, kind, x0, x1, y):
 def draw_wires(block, channel_x):
     trunk_x = {net: channel_x + TRUNK_PITCH * index for index, net in enumerate(NET_ORDER)}
     spans = {}
-    for net, y, x in block.tracks:
-        spans.setdefault((net, y), []).append(x)
+    for key, xs in block.tracks.items():
+        spans.setdefault(key, []).extend(xs)
     levels = {}
     for (net, y), xs in spans.items():
         left = trunk_x[net]
         block.box("Metal2", left - 0.2, y - TRACK_WIDTH / 2, max(xs) + 0.2, y + TRACK_WIDTH / 2)
-        block.square("Via2", left, y, VIA / 2)
+        block.square("Via2", left, y, VIA)
         levels.setdefault(net, []).append(y)
     for net, ys in levels.items():
         x = trunk_x[net]
@@ -335,7 +311,7 @@ def draw_wires(block, channel_x):
         block.box("Metal3", x - TRUNK_WIDTH / 2, low, x + TRUNK_WIDTH / 2, high)
         if net in PORTS:
             block.box("Metal3.pin", x - TRUNK_WIDTH / 2, max(low, high - 1.0), x + TRUNK_WIDTH / 2, high)
-            block.top.shapes(block.layer["Metal3.pin"]).insert(pya.DText(net, x, high - 0.25))
+            block.top.shapes(block.layer["Metal3.pin"]).insert(db.Text(net, db.Trans(round(x * 1000), round((high - 0.25) * 1000))))
 
 
 #-------------------------------------------------------------------------------
@@ -346,18 +322,23 @@ def build():
     channel = 0.0
     x0 = channel + TRUNK_PITCH * len(NET_ORDER) + CHANNEL_GAP
 
-    tail_rows = mirrored_rows([("tail_1", "tail_3")], ["diode", "tail_2"])
+    tail_rows = mirrored_rows([("tail_1", "tail_3")], ["tail_2"])
+    diode_rows = mirrored_rows([], ["diode", "tail_f"])
     triplet = triplet_rows([("big_p", "big_n"), ("mid_p", "mid_n"), ("small_p", "small_n")])
     mirror_rows = mirrored_rows([("load_a", "load_b"), ("source_a", "source_b")], [])
-    sink_half = spread({"sink_in": units("sink_in") // 2, "sink_out": units("sink_out") // 2})
-    sink_row = sink_half + ["casc_in", "casc_out"] + sink_half[::-1]
+    sink_row = ["bias_sink", "sink_in", "sink_out", "sink_out", "sink_in"]
+    cascode_row = ["bias_casc", "casc_out", "casc_out"]
 
-    groups = [[with_dummies(row) for row in tail_rows],
+    groups = [[with_dummies(row) for row in diode_rows],
+              [with_dummies(row) for row in tail_rows],
               [with_dummies(row) for row in triplet],
-              [None, with_dummies(sink_row)]]
+              [with_dummies(sink_row), with_dummies(cascode_row)],
+              [None, with_dummies(["follow"])]]
     mirrors = [with_dummies(row) for row in mirror_rows]
-    rows = [row for group in groups + [mirrors] for row in group if row]
-    width = max((len(row) + 0.5) * unit_pitch(row) for row in rows) + 1.0
+    copies = with_dummies(["bias_a", "bias_b"])
+    shift = ["shift"] * units("shift")
+    rows = [row for group in groups + [mirrors, [copies, shift]] for row in group if row]
+    width = max(row_width(row) for row in rows)
 
     # NMOS groups between substrate ties, a few um from every N+ area (LU.b)
     y = 0.0
@@ -366,12 +347,23 @@ def build():
         y = draw_group(block, x0, y, bottom, top) + TIE_GAP
     y = draw_tie(block, "ptap1", x0, x0 + width, y)
 
-    # PMOS mirrors in one well between two well ties
+    # PMOS mirrors and the bias copies in one well between two well ties
     well_bottom = y + 2.0
-    y = draw_tie(block, "ntap1", x0, x0 + width, well_bottom + WELL_MARGIN) + TIE_GAP
+    well_width = max(row_width(row) for row in mirrors + [copies])
+    y = draw_tie(block, "ntap1", x0, x0 + well_width, well_bottom + WELL_MARGIN) + TIE_GAP
     y = draw_group(block, x0, y, *mirrors) + TIE_GAP
-    y = draw_tie(block, "ntap1", x0, x0 + width, y)
-    block.box("NWell", x0 - WELL_MARGIN, well_bottom, x0 + width + WELL_MARGIN, y + WELL_MARGIN)
+    y = draw_group(block, x0, y, None, copies) + TIE_GAP
+    well_width = max(row_width(row) for row in mirrors + [copies])
+    y = draw_tie(block, "ntap1", x0, x0 + well_width, y)
+    block.box("NWell", x0 - WELL_MARGIN, well_bottom, x0 + well_width + WELL_MARGIN, y + WELL_MARGIN)
+
+    # The shift has its own well on sink_in, apart from the vdd well
+    well_bottom = y + WELL_MARGIN + WELL_GAP
+    well_width = row_width(shift)
+    y = draw_tie(block, "ntap1", x0, x0 + well_width, well_bottom + WELL_MARGIN, "sink_in") + TIE_GAP
+    y = draw_group(block, x0, y, None, shift) + TIE_GAP
+    y = draw_tie(block, "ntap1", x0, x0 + well_width, y, "sink_in")
+    block.box("NWell", x0 - WELL_MARGIN, well_bottom, x0 + well_width + WELL_MARGIN, y + WELL_MARGIN)
 
     draw_wires(block, channel)
     return block
@@ -382,7 +374,7 @@ def main():
         sys.exit("usage: layout_gm_cell.py OUTPUT.gds")
     block = build()
     os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
-    block.layout.write(sys.argv[1])
+    block.write(sys.argv[1])
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     gds_picture.save(sys.argv[1], os.path.join(root, "doc", "layout_gm_cell.png"), "scripts/layout_gm_cell.py")
 
