@@ -51,8 +51,25 @@ which raises Q at rc_slow_hot past the specification's 0.919.
 Fix
 ===
 
-Not adopted in this revision. A sink of twice or four times the area meets
-the stretch row on the schematic at a cost of 0.006 to 0.015 in Q at
-rc_slow_hot, but the drawn gm_cell and its sign-off must be redone with it,
-and the extracted Q at rc_slow_hot (0.883 now) then has about 2% left. The
-miss is listed in signoff/pending.
+The sink now runs in strong inversion (6u/1.5u in two fingers, W/L = 4),
+where a given Vt error costs less current, and the tail mirror has twice
+the area, because a mismatch between the outer tails is an input offset.
+The offset bench over 200 fixed-seed samples at tt gives 2.92 mV on the
+schematic (``signoff sim --samples 200`` on 2026-12-24). The trials on the
+way are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - Offset sigma, 200 samples, tt
+   * - sink 8u/2u (W/L = 3), PMOS mirrors 96u/0.5u, sink input on the tails
+     - 2.39 mV
+   * - sink 6u/1.5u, PMOS mirrors 96u/0.35u, sink input on a follower of z
+     - 2.95 mV
+   * - the same with PMOS mirrors 72u/0.3u
+     - 3.16 mV
+   * - sink 6u/1.5u, PMOS mirrors 96u/0.35u, tails of twice the area
+     - 2.82 mV
+   * - the same with PMOS mirrors 96u/0.3u (as built)
+     - 2.92 mV
