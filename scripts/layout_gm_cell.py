@@ -68,15 +68,17 @@ WELL_MARGIN    = 1.20
 CHANNEL_GAP    = 1.00
 WELL_GAP       = 2.00
 
-NET_ORDER = ["vss", "ib", "tail1", "tail2", "tail3", "inp", "inn", "side_a", "vdd", "side_b",
-             "follow", "sink_in", "sink_gate", "sink_low", "bias_mid", "casc_bias", "z"]
+NET_ORDER = ["follow", "inp", "inn", "tail1", "tail2", "tail3", "ib", "side_a", "vdd", "side_b",
+             "vss", "sink_in", "sink_gate", "sink_low", "bias_mid", "casc_bias", "z"]
 
-# Tracks of a row are stacked outwards in this order. A rail lies between
-# side_a and side_b, whose coupling counts twice for a differential signal,
-# and z lies beside side_a, where coupling gives negative feedback.
+# Tracks of a row are stacked outwards in this order. The triplet's tracks
+# put side_a between tail1 and tail2 and side_b between tail2 and tail3, so
+# each side couples to the tails as its devices do. In the mirror rows a rail
+# lies between side_a and side_b, with z beside side_a and sink_in beside
+# side_b, and vss separates follow from ib, so z cannot reach the tail gates.
 MIRROR_NODES = {"side_a", "side_b", "sink_in", "sink_gate"}
-TRACK_ORDER = ["side_b", "vss", "vdd", "side_a", "z", "sink_in", "ib", "tail1", "tail2", "tail3",
-               "inp", "inn", "follow", "sink_gate", "sink_low", "bias_mid", "casc_bias"]
+TRACK_ORDER = ["follow", "tail1", "z", "side_a", "vdd", "tail2", "side_b", "sink_in", "tail3", "vss",
+               "ib", "inp", "inn", "sink_gate", "sink_low", "bias_mid", "casc_bias"]
 
 
 #-------------------------------------------------------------------------------
