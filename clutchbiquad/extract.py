@@ -60,6 +60,9 @@ MISFIT_MARGIN = 1.25        # an order within this factor of the best misfit wil
 PAIR_AGREEMENT = 0.002      # f0 and Q of adjacent orders agree within this
 HELD_MISFIT = 2e-3          # misfit of a low order that is taken where it holds
 HELD_AGREEMENT = 0.005      # and agreement of its pair with the next order's
+CLUSTER = 3.0               # a split pair is read from the poles and zeros under this multiple
+CLUSTER_DOUBLET = 0.1       # where a doublet in it, this narrow,
+CLEAR = 3.0                 # stands this much closer to its pole than to any other is dropped
 MIN_Q = 0.25                # below this two real poles are no pair
 MIN_WEIGHT = 0.05           # weight of the lesser real pole of a pair, of K
 
@@ -331,11 +334,36 @@ def _dominant(fit, omega, gain):
         others = [section for section in sections[1:]
                   if len(section[0]) == 1 and section[1] >= MIN_WEIGHT]
         if not others:
-            return None
+            return _cluster(fit, abs(poles[0]))
         poles = poles + others[0][0]
     a, b = poles
     product = (a * b).real
     return np.sqrt(product), np.sqrt(product) / -(a + b).real
+
+
+def _cluster(fit, omega):
+    """Natural frequency and Q of all poles and zeros under CLUSTER times omega.
+
+    A real pole with a complex pair and a zero beside it is a near-critical
+    pair that the fit has split with a doublet.  The product of the poles over
+    that of the zeros, and their sums, do not depend on how the doublet is
+    split.  None unless the poles outnumber the zeros by exactly two.
+    """
+    poles = [p for p in fit.all_poles() if abs(p) < CLUSTER * omega]
+    zeros = [z for z in fit.zeros() if abs(z) < CLUSTER * omega]
+    for zero in list(zeros):
+        gaps = sorted((abs(zero - p) / abs(p), k) for k, p in enumerate(poles))
+        if len(gaps) > 2 and gaps[0][0] < CLUSTER_DOUBLET and gaps[1][0] >= CLEAR * gaps[0][0]:
+            poles.pop(gaps[0][1])
+            zeros.remove(zero)
+    poles, zeros = -np.array(poles), -np.array(zeros)
+    if poles.size - zeros.size != 2:
+        return None
+    square = np.real(np.prod(poles) / np.prod(zeros))
+    damping = np.real(np.sum(poles) - np.sum(zeros))
+    if square <= 0 or damping <= 0:
+        return None
+    return np.sqrt(square), np.sqrt(square) / damping
 
 
 def _fits(omega, response, scale):

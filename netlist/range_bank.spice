@@ -17,7 +17,7 @@ Xsection1b   x         b1         cap_cmim               w=59.4u  l=59.4u       
 
 Xupper1      b1        range_low  mid1   vss  sg13_lv_nmos  w=28u    l=0.13u  ng=8  $ 29 Ohm when hot, half of 70 Ohm
 Xlower1      mid1      range_low  vss    vss  sg13_lv_nmos  w=28u    l=0.13u  ng=8  $ 29 Ohm when hot, half of 70 Ohm
-Xhold1       b1        range_low  x      vdd  sg13_lv_pmos  w=2u     l=0.13u        $ DC path only, b1 follows x
+Xhold1       b1        range_low  x      vdd  sg13_lv_pmos  w=16u    l=0.13u  ng=4  $ b1 follows x; its doublet sits far above f0
 Xlift1       mid1      range_low  vdd    vdd  sg13_lv_pmos  w=0.5u   l=0.13u        $ carries 70 nA of lower leakage
 
 *-------------------------------------------------------------------------------
@@ -29,7 +29,7 @@ Xsection2b   z         b2         cap_cmim               w=55u    l=55u         
 
 Xupper2      b2        range_low  mid2   vss  sg13_lv_nmos  w=28u    l=0.13u  ng=8  $ 29 Ohm when hot, scaled with the section
 Xlower2      mid2      range_low  vss    vss  sg13_lv_nmos  w=28u    l=0.13u  ng=8  $ 29 Ohm when hot, scaled with the section
-Xhold2       b2        range_low  z      vdd  sg13_lv_pmos  w=2u     l=0.13u        $ DC path only, b2 follows z
+Xhold2       b2        range_low  z      vdd  sg13_lv_pmos  w=16u    l=0.13u  ng=4  $ b2 follows z; its doublet sits far above f0
 Xlift2       mid2      range_low  vdd    vdd  sg13_lv_pmos  w=0.5u   l=0.13u        $ carries 70 nA of lower leakage
 
 *-------------------------------------------------------------------------------
