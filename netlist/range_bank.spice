@@ -12,8 +12,8 @@
 * C1 at node x
 *-------------------------------------------------------------------------------
 Xc1          x         in2        cap_cmim               w=33.8u  l=33.8u           $ x at 2.8 pF with 0.6 pF outside
-Xsection1a   x         b1         cap_cmim               w=59.4u  l=59.4u           $ half of 10.5 pF, 8 pF cmim limit
-Xsection1b   x         b1         cap_cmim               w=59.4u  l=59.4u           $ half of 10.5 pF, 8 pF cmim limit
+Xsection1a   x         b1         cap_cmim               w=59.8u  l=59.8u           $ half of 10.7 pF, 8 pF cmim limit
+Xsection1b   x         b1         cap_cmim               w=59.8u  l=59.8u           $ half of 10.7 pF, 8 pF cmim limit
 
 Xupper1      b1        range_low  mid1   vss  sg13_lv_nmos  w=28u    l=0.13u  ng=8  $ 29 Ohm when hot, half of 70 Ohm
 Xlower1      mid1      range_low  vss    vss  sg13_lv_nmos  w=28u    l=0.13u  ng=8  $ 29 Ohm when hot, half of 70 Ohm
@@ -24,8 +24,8 @@ Xlift1       mid1      range_low  vdd    vdd  sg13_lv_pmos  w=0.5u   l=0.13u    
 * C2 at node z
 *-------------------------------------------------------------------------------
 Xc2          z         in3        cap_cmim               w=42.3u  l=42.3u           $ z at 3.1 pF, twice the node with N on in3
-Xsection2a   z         b2         cap_cmim               w=55u    l=55u             $ half of 9.1 pF, 8 pF cmim limit
-Xsection2b   z         b2         cap_cmim               w=55u    l=55u             $ half of 9.1 pF, 8 pF cmim limit
+Xsection2a   z         b2         cap_cmim               w=55.4u  l=55.4u           $ half of 9.2 pF, 8 pF cmim limit
+Xsection2b   z         b2         cap_cmim               w=55.4u  l=55.4u           $ half of 9.2 pF, 8 pF cmim limit
 
 Xupper2      b2        range_low  mid2   vss  sg13_lv_nmos  w=28u    l=0.13u  ng=8  $ 29 Ohm when hot, scaled with the section
 Xlower2      mid2      range_low  vss    vss  sg13_lv_nmos  w=28u    l=0.13u  ng=8  $ 29 Ohm when hot, scaled with the section
@@ -50,9 +50,9 @@ Xweak10      weak9     vdd        vss    vss  sg13_lv_nmos  w=0.15u  l=10u      
 * Plate parasitics and wire loads
 *-------------------------------------------------------------------------------
 Cp_in2       in2       vss        86f                                               $ bottom plate, 5% of C1
-Cp_b1        b1        vss        527f                                              $ bottom plate, 5% of the section
+Cp_b1        b1        vss        534f                                              $ bottom plate, 5% of the section
 Cp_in3       in3       vss        114f                                              $ bottom plate, 5% of C2
-Cp_b2        b2        vss        454f                                              $ bottom plate, 5% of the section
+Cp_b2        b2        vss        460f                                              $ bottom plate, 5% of the section
 
 Cw_x         x         vss        20f                                               $ estimated wire load
 Cw_z         z         vss        10f                                               $ estimated wire load
