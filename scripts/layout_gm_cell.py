@@ -12,15 +12,16 @@ import gds_picture  # noqa: E402
 #-------------------------------------------------------------------------------
 # Devices, as in netlist/gm_cell.spice
 #-------------------------------------------------------------------------------
-# Each PCell holds "per" fingers of w / ng. The mirrors share their drains in
-# pairs of fingers, which halves the junction capacitance on side_a, side_b and
-# z; the other devices need single fingers for their patterns.
+# Each PCell holds "per" fingers of w / ng. The mirrors and the tails share
+# their drains in pairs of fingers, which halves the junction capacitance on
+# side_a, side_b, z and the tails; the other devices need single fingers for
+# their patterns.
 #  name          kind     w      l     ng  per   drain      gate       source
 DEVICES = {
     "diode":     ("nmos", 88.0,  2.0,  44,  1,  "ib",        "ib",        "vss"),
-    "tail_1":    ("nmos", 36.0,  2.0,  18,  1,  "tail1",     "ib",        "vss"),
-    "tail_2":    ("nmos", 16.0,  2.0,   8,  1,  "tail2",     "ib",        "vss"),
-    "tail_3":    ("nmos", 36.0,  2.0,  18,  1,  "tail3",     "ib",        "vss"),
+    "tail_1":    ("nmos", 36.0,  2.0,  18,  2,  "tail1",     "ib",        "vss"),
+    "tail_2":    ("nmos", 16.0,  2.0,   8,  2,  "tail2",     "ib",        "vss"),
+    "tail_3":    ("nmos", 36.0,  2.0,  18,  2,  "tail3",     "ib",        "vss"),
     "tail_f":    ("nmos",  8.0,  2.0,   4,  1,  "follow",    "ib",        "vss"),
     "big_p":     ("nmos", 72.0,  0.5,  18,  1,  "side_a",    "inp",       "tail1"),
     "small_n":   ("nmos",  4.0,  0.5,   1,  1,  "side_b",    "inn",       "tail1"),
@@ -53,11 +54,13 @@ PORTS = ["inp", "inn", "z", "ib", "vdd", "vss"]
 TRACK_PITCH    = 0.60
 MIRROR_SPACE   = 0.40
 TRACK_WIDTH    = 0.26
+TAIL_WIDTH     = 0.20
 STUB_WIDTH     = 0.26
 VIA            = 0.19
 VIA_END        = 0.145
 TRUNK_PITCH    = 0.70
 TRUNK_WIDTH    = 0.30
+TAIL_TRUNK     = 0.20
 UNIT_GAP       = 0.26
 SD_TRACK_GAP   = 0.60
 GATE_TRACK_GAP = 1.00
@@ -68,8 +71,11 @@ WELL_MARGIN    = 1.20
 CHANNEL_GAP    = 1.00
 WELL_GAP       = 2.00
 
-NET_ORDER = ["follow", "inp", "inn", "tail1", "tail2", "tail3", "ib", "side_a", "vdd", "side_b",
-             "vss", "sink_in", "sink_gate", "sink_low", "bias_mid", "casc_bias", "z"]
+TAILS = {"tail1", "tail2", "tail3"}
+
+# The tail trunks stand last, beside the rows, to keep the tail tracks short
+NET_ORDER = ["follow", "inp", "inn", "ib", "side_a", "vdd", "side_b", "vss", "sink_in", "sink_gate",
+             "sink_low", "bias_mid", "casc_bias", "z", "tail1", "tail2", "tail3"]
 
 # Tracks of a row are stacked outwards in this order. The triplet's tracks
 # put side_a between tail1 and tail2 and side_b between tail2 and tail3, so
@@ -178,8 +184,11 @@ def unit_size(row):
     return kinds.pop(), lengths.pop(), width, pers.pop()
 
 
-def draw_row(block, row, x0, edge, gate_up, sd_tracks, gate_tracks):
-    """One row of fingers with its Activ edge on the gate side at y = edge."""
+def draw_row(block, row, x0, edge, gate_up, sd_tracks, gate_tracks, straps=None):
+    """One row of fingers with its Activ edge on the gate side at y = edge.
+
+    A net in straps runs on Metal1 straight into the tie strip at that y."""
+    straps = straps or {}
     kind, length, dummy_width, per = unit_size(row)
     rail = "vdd" if kind == "pmos" else "vss"
     sign = 1 if gate_up else -1
@@ -211,6 +220,10 @@ def draw_row(block, row, x0, edge, gate_up, sd_tracks, gate_tracks):
         far = edge - sign * width
         for index, strip in enumerate(strips):
             net = drain if index % 2 else source
+            if net in straps:
+                block.box("Metal1", x + strip - STUB_WIDTH / 2, far + sign * 0.3,
+                          x + strip + STUB_WIDTH / 2, straps[net])
+                continue
             target = sd_tracks[net]
             block.box("Metal1", x + strip - STUB_WIDTH / 2, far + sign * 0.3,
                       x + strip + STUB_WIDTH / 2, target - sign * VIA_END)
@@ -227,14 +240,14 @@ def unit_pitch(row):
     return 0.30 + per * (length + 0.38) + UNIT_GAP
 
 
-def row_nets(row, role):
+def row_nets(row, role, skip=()):
     nets = set()
     for name in row:
         if name == "dummy":
             nets.add("vdd" if unit_size(row)[0] == "pmos" else "vss")
         else:
             nets.update(DEVICES[name][5:8:2] if role == "sd" else DEVICES[name][6:7])
-    return sorted(nets, key=TRACK_ORDER.index)
+    return sorted(nets - set(skip), key=TRACK_ORDER.index)
 
 
 def row_width(row):
@@ -258,29 +271,39 @@ def offsets(nets):
     return result
 
 
-def draw_group(block, x0, y, bottom, top):
+def draw_group(block, x0, y, bottom, top, strap=()):
     """A lower row with its gates up and an upper row with its gates down,
-    sharing the gate tracks between them. Returns the group's upper end."""
+    sharing the gate tracks between them. Returns the group's upper end.
+
+    Nets in strap run straight into the tie strips on either side, which must
+    sit TIE_GAP from the outer tracks."""
     pitch = unit_pitch(top)
     gate_nets = set(row_nets(top, "gate")) | set(row_nets(bottom, "gate") if bottom else [])
     gates = offsets(sorted(gate_nets, key=TRACK_ORDER.index))
     if bottom:
-        lower = offsets(row_nets(bottom, "sd"))
+        lower = offsets(row_nets(bottom, "sd", strap))
         span = max(lower.values())
         lower_tracks = {net: y + span - offset for net, offset in lower.items()}
+        lower_straps = {net: y - TIE_GAP - TIE_HEIGHT / 2 for net in strap}
         lower_edge = y + span + SD_TRACK_GAP + row_height(bottom)
         gate_tracks = {net: lower_edge + GATE_TRACK_GAP + offset for net, offset in gates.items()}
         upper_edge = lower_edge + 2 * GATE_TRACK_GAP + max(gates.values())
         # The lower row sits half a PCell pitch across, so that no two gate stubs meet
-        draw_row(block, bottom, x0 + pitch / 2, lower_edge, True, lower_tracks, gate_tracks)
+        draw_row(block, bottom, x0 + pitch / 2, lower_edge, True, lower_tracks, gate_tracks, lower_straps)
     else:
         span = max(gates.values())
         gate_tracks = {net: y + span - offset for net, offset in gates.items()}
         upper_edge = y + span + GATE_TRACK_GAP
     upper_start = upper_edge + row_height(top) + SD_TRACK_GAP
-    upper_tracks = {net: upper_start + offset for net, offset in offsets(row_nets(top, "sd")).items()}
-    draw_row(block, top, x0, upper_edge, False, upper_tracks, gate_tracks)
-    return max(upper_tracks.values())
+    upper_nets = row_nets(top, "sd", strap)
+    if strap:
+        # Stacked the other way up, so that tail1 and tail3 each lie once beside a tie
+        upper_nets.reverse()
+    upper_tracks = {net: upper_start + offset for net, offset in offsets(upper_nets).items()}
+    upper_end = max(upper_tracks.values())
+    upper_straps = {net: upper_end + TIE_GAP + TIE_HEIGHT / 2 for net in strap}
+    draw_row(block, top, x0, upper_edge, False, upper_tracks, gate_tracks, upper_straps)
+    return upper_end
 
 
 def draw_tie(block, kind, x0, x1, y, net=None):
@@ -304,13 +327,15 @@ def draw_wires(block, channel_x):
     levels = {}
     for (net, y), xs in spans.items():
         left = trunk_x[net]
-        block.box("Metal2", left - 0.2, y - TRACK_WIDTH / 2, max(xs) + 0.2, y + TRACK_WIDTH / 2)
+        half = (TAIL_WIDTH if net in TAILS else TRACK_WIDTH) / 2
+        block.box("Metal2", left - 0.2, y - half, max(xs) + 0.2, y + half)
         block.square("Via2", left, y, VIA)
         levels.setdefault(net, []).append(y)
     for net, ys in levels.items():
         x = trunk_x[net]
         low, high = min(ys) - 0.25, max(ys) + 0.25
-        block.box("Metal3", x - TRUNK_WIDTH / 2, low, x + TRUNK_WIDTH / 2, high)
+        half = (TAIL_TRUNK if net in TAILS else TRUNK_WIDTH) / 2
+        block.box("Metal3", x - half, low, x + half, high)
         if net in PORTS:
             block.box("Metal3.pin", x - TRUNK_WIDTH / 2, max(low, high - 1.0), x + TRUNK_WIDTH / 2, high)
             block.top.shapes(block.layer["Metal3.pin"]).insert(db.Text(net, db.Trans(round(x * 1000), round((high - 0.25) * 1000))))
@@ -336,6 +361,9 @@ def build():
               [with_dummies(row) for row in triplet],
               [with_dummies(sink_row), with_dummies(cascode_row)],
               [None, with_dummies(["follow"])]]
+    # vss of the tail and triplet rows goes straight into the ties, so that no
+    # vss track lies beside a tail track
+    straps = [(), ("vss",), ("vss",), (), ()]
     mirrors = [with_dummies(row) for row in mirror_rows]
     copies = with_dummies(["bias_a", "bias_b"])
     shift = ["shift"] * units("shift")
@@ -344,9 +372,9 @@ def build():
 
     # NMOS groups between substrate ties, a few um from every N+ area (LU.b)
     y = 0.0
-    for bottom, top in groups:
+    for (bottom, top), strap in zip(groups, straps):
         y = draw_tie(block, "ptap1", x0, x0 + width, y) + TIE_GAP
-        y = draw_group(block, x0, y, bottom, top) + TIE_GAP
+        y = draw_group(block, x0, y, bottom, top, strap) + TIE_GAP
     y = draw_tie(block, "ptap1", x0, x0 + width, y)
 
     # PMOS mirrors and the bias copies in one well between two well ties
