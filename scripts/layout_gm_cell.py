@@ -184,16 +184,17 @@ def unit_size(row):
     return kinds.pop(), lengths.pop(), width, pers.pop()
 
 
-def draw_row(block, row, x0, edge, gate_up, sd_tracks, gate_tracks, straps=None):
+def draw_row(block, row, x0, edge, gate_up, sd_tracks, gate_tracks, straps=None, alternate=False):
     """One row of fingers with its Activ edge on the gate side at y = edge.
 
-    A net in straps runs on Metal1 straight into the tie strip at that y."""
+    A net in straps runs on Metal1 straight into the tie strip at that y.
+    With alternate, every other PCell has its source on the right."""
     straps = straps or {}
     kind, length, dummy_width, per = unit_size(row)
     rail = "vdd" if kind == "pmos" else "vss"
     sign = 1 if gate_up else -1
     x = x0
-    for name in row:
+    for column, name in enumerate(row):
         if name == "dummy":
             width, drain, gate, source = dummy_width, rail, rail, rail
         else:
@@ -219,7 +220,7 @@ def draw_row(block, row, x0, edge, gate_up, sd_tracks, gate_tracks, straps=None)
         # source and drain stubs
         far = edge - sign * width
         for index, strip in enumerate(strips):
-            net = drain if index % 2 else source
+            net = drain if (index + (alternate and column % 2)) % 2 else source
             if net in straps:
                 block.box("Metal1", x + strip - STUB_WIDTH / 2, far + sign * 0.3,
                           x + strip + STUB_WIDTH / 2, straps[net])
@@ -271,7 +272,7 @@ def offsets(nets):
     return result
 
 
-def draw_group(block, x0, y, bottom, top, strap=()):
+def draw_group(block, x0, y, bottom, top, strap=(), alternate=False):
     """A lower row with its gates up and an upper row with its gates down,
     sharing the gate tracks between them. Returns the group's upper end.
 
@@ -289,7 +290,8 @@ def draw_group(block, x0, y, bottom, top, strap=()):
         gate_tracks = {net: lower_edge + GATE_TRACK_GAP + offset for net, offset in gates.items()}
         upper_edge = lower_edge + 2 * GATE_TRACK_GAP + max(gates.values())
         # The lower row sits half a PCell pitch across, so that no two gate stubs meet
-        draw_row(block, bottom, x0 + pitch / 2, lower_edge, True, lower_tracks, gate_tracks, lower_straps)
+        draw_row(block, bottom, x0 + pitch / 2, lower_edge, True, lower_tracks, gate_tracks, lower_straps,
+                 alternate)
     else:
         span = max(gates.values())
         gate_tracks = {net: y + span - offset for net, offset in gates.items()}
@@ -302,7 +304,7 @@ def draw_group(block, x0, y, bottom, top, strap=()):
     upper_tracks = {net: upper_start + offset for net, offset in offsets(upper_nets).items()}
     upper_end = max(upper_tracks.values())
     upper_straps = {net: upper_end + TIE_GAP + TIE_HEIGHT / 2 for net in strap}
-    draw_row(block, top, x0, upper_edge, False, upper_tracks, gate_tracks, upper_straps)
+    draw_row(block, top, x0, upper_edge, False, upper_tracks, gate_tracks, upper_straps, alternate)
     return upper_end
 
 
@@ -364,6 +366,11 @@ def build():
     # vss of the tail and triplet rows goes straight into the ties, so that no
     # vss track lies beside a tail track
     straps = [(), ("vss",), ("vss",), (), ()]
+
+    # The triplet's PCells alternate in sense, so that sources face sources
+    # across the gaps and each tail strip has a side strip on one side only.
+    # A pair's mirrored fingers then take both senses equally.
+    alternates = [False, False, True, False, False]
     mirrors = [with_dummies(row) for row in mirror_rows]
     copies = with_dummies(["bias_a", "bias_b"])
     shift = ["shift"] * units("shift")
@@ -372,9 +379,9 @@ def build():
 
     # NMOS groups between substrate ties, a few um from every N+ area (LU.b)
     y = 0.0
-    for (bottom, top), strap in zip(groups, straps):
+    for (bottom, top), strap, alternate in zip(groups, straps, alternates):
         y = draw_tie(block, "ptap1", x0, x0 + width, y) + TIE_GAP
-        y = draw_group(block, x0, y, bottom, top, strap) + TIE_GAP
+        y = draw_group(block, x0, y, bottom, top, strap, alternate) + TIE_GAP
     y = draw_tie(block, "ptap1", x0, x0 + width, y)
 
     # PMOS mirrors and the bias copies in one well between two well ties
