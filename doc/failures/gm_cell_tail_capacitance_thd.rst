@@ -52,6 +52,68 @@ terms add.
 Fix
 ===
 
-None adopted yet. The tail tracks need a shorter route beside the triplet,
-and the tail mirror's area is held by the offset budget. The gm_cell share
-is recorded as not met.
+The drawing was changed in three steps, and every step was kept. vss of the
+tail and triplet rows now runs on Metal1 straight into the substrate ties, so
+no vss track lies beside a tail track, and the upper row of each of these
+groups stacks its tracks the other way up, so that tail1 and tail3 each lie
+once beside a tie. The tails are drawn as shared-drain pairs of fingers, the
+tail tracks and trunks are 0.20 um wide, and the tail trunks stand beside the
+rows. Finally the triplet's PCells alternate in sense, so that a tail strip
+faces another tail strip across each gap rather than the other side's drain.
+The extracted capacitance of each tail node to every net but the other tails
+is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - tail1
+     - tail2
+     - tail3
+   * - before the changes
+     - 42.2 fF
+     - 35.5 fF
+     - 80.6 fF
+   * - vss strapped, tails paired, narrow tail wires
+     - 40.1 fF
+     - 30.1 fF
+     - 39.6 fF
+   * - triplet PCells alternating as well
+     - 30.6 fF
+     - 22.1 fF
+     - 30.0 fF
+
+Each step was run with thd_gm_share and the gm_cell, dda and bias_dac
+extracted on 2026-12-25. The results are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - 10 MHz, rc_fast_cold
+     - 10 MHz, slow
+     - 2.5 MHz low range, slow
+   * - before the changes
+     - -44.5 dBc
+     - -47.3 dBc
+     - -46.6 dBc
+   * - vss strapped, tails paired, narrow tail wires
+     - -45.3 dBc
+     - -47.8 dBc
+     - -46.6 dBc
+   * - triplet PCells alternating as well
+     - -46.0 dBc
+     - -48.3 dBc
+     - -46.7 dBc
+
+The coupling of the tails to side_a, side_b, inp and inn weighs more than
+their capacitance to vss, because those nets carry the signal. With those
+couplings removed from the second layout's netlist, and the other blocks
+from their schematics, the rc_fast_cold figure was -46.9 dBc against
+-45.3 dBc. Most of what is left is the source junction
+of the single-finger pair devices and the coupling of each source strip to
+its own drain, which the common-centroid pattern holds.
+
+The gm_cell share is still recorded as not met. The low range at slow
+barely moved, which agrees with the second term of the cause, the Early
+current of the PMOS copies.
