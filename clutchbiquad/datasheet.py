@@ -371,8 +371,11 @@ THD_COLUMNS = ("corner", "out_mvpp", "thd_dbc")
 
 def thd_deck(scale):
     """The thd bench at one out_scale, cut after its 1 MHz tone."""
+    # the tones sit in an include shared with the THD share benches
+    tones = (sim.ROOT / "bench" / "thd_tones.spice").read_text()
+    text = bench_text("thd").replace(".include bench/thd_tones.spice", tones)
     text, count = re.subn(r"(?m)^\.param out_scale=1 cm=0$", f".param out_scale={scale:g} cm=0",
-                          bench_text("thd"))
+                          text)
     head, marker, _ = text.partition("wrdata thd_dbc.dat v(out)")
     if count != 1 or not marker:
         raise DatasheetError("the thd bench no longer has its out_scale line or its 1 MHz run")
