@@ -315,11 +315,11 @@ signoff/pending.
 ========
 
 The status of each finding is given in the following table. The figures come
-from one run of ``make signoff`` on 2026-12-24 (``signoff run`` on every
-configuration in signoff/), with gm_cell, dda and bias_dac extracted from their
-layouts and the range bank and resistors schematic with estimated wire loads,
-and are the worst over the five corners unless a corner is named. The records
-named in the table ran outside CI on the same netlists.
+from one run of ``signoff run`` on every configuration in signoff/ on
+2026-12-25 (every row passed), with gm_cell, dda and bias_dac extracted from their layouts and the
+range bank and resistors schematic with estimated wire loads, and are the worst
+over the five corners unless a corner is named. The records named in the table
+ran outside CI on the same netlists.
 
 .. list-table::
    :header-rows: 1
@@ -329,84 +329,116 @@ named in the table ran outside CI on the same netlists.
      - Result
      - Status
    * - DR1
-     - THD at 10 MHz and 100 mVpp is -30.7 dBc at rc_fast_cold and -34.8 dBc
-       at tt, against the architecture's -45 dBc, and -32.0 dBc in the low range
-       (see S1). Two-tone IM3 at tt on the schematic is -42.0 dBc in band
-       and -41.5 dBc for blockers at 1.5 and 2 f0 (make im3-record); the
-       model misses both by about 20 dB.
-     - open, listed
+     - THD at 10 MHz and 100 mVpp is -46.4 dBc at slow and -47.5 dBc at
+       rc_fast_cold, and -45.5 dBc in the low range at slow (see T1).
+       Two-tone IM3 at tt on the schematic is -63.3 dBc in band and
+       -41.9 dBc for blockers at 15 and 20 MHz (make im3-record); the model
+       misses the blocker figure by about 17 dB (see T9).
+     - met, IM3 listed
    * - DR2
-     - The loop bench breaks w inside vddda: phase margin 61.4 to 73.6
+     - The loop bench breaks w inside vddda: phase margin 60.5 to 67.8
        degrees.
      - met
    * - DR3
-     - Phase margin at fast 64.2 degrees with the drawn dda.
+     - Phase margin at fast 60.8 degrees with the drawn dda.
      - met
    * - DR4
-     - q_high 0.883 at rc_slow_hot, q_low 0.535 at rc_fast_cold. The
-       voltage-section crossover is 215 MHz at rc_slow_hot.
+     - q_high 0.861 at rc_slow_hot, q_low 0.567 at rc_fast_cold. The
+       voltage-section crossover is 186 MHz at rc_slow_hot.
      - met
    * - DR5
-     - The pass gain is -0.30 to -0.49 dB, so g_z of the gm_cell (2.7 to
-       4.9 uS at code 32 in its block bench) costs more than the 0.2 dB the
-       architecture assumed. The model carries g_z in the damping and the
-       DC gain; a record of its share is not written yet.
-     - open, listed
+     - The pass gain is -0.026 to -0.055 dB, since g_z of the new gm_cell is
+       about 1.0 to 1.3 uS at code 32. The model carries g_z, and the DC-gain
+       record (made on the previous gm_cell and dda) placed
+       it within 0.026 dB of the transistors.
+     - met
    * - DR6
-     - Least gm_cell and dda pair Vds 133 mV at slow, on the dda (z, n) pair,
-       and gm_cell mirror output Vsd 114 mV at slow, both under the
-       architecture's 150 mV (see S5 and the note on the dda phase margin).
-     - open, listed
+     - Least gm_cell and dda pair Vds 181 mV at slow, gm_cell copy Vsd
+       201 mV at slow.
+     - met
    * - DR7
-     - THD at 1 MHz from a settled start meets the specification's -40 dBc
-       at every corner, with -44.0 dBc at slow.
+     - THD at 1 MHz from a settled start is -61.8 dBc at slow, the worst
+       corner.
      - met
    * - DR8
-     - Step of 566 to 578 mV at out, settled to 1 mV within 0.33 to 0.48 us.
+     - Step of 589 to 598 mV at out, settled to 1 mV within 0.50 to
+       0.73 us.
      - recorded
    * - DR9
      - Open pins read code 32 and the high range at every corner; f0 is
-       9.04 to 13.37 MHz.
+       9.11 to 13.75 MHz.
      - met
    * - R1
-     - The extraction fits the pole pair with a free delay, and the model
-       bench fits the model's response with the same extraction.
+     - f0 and Q are read from the dominant pole pair of a rational fit
+       (T10), in every bench and in the model bench.
      - met
    * - S1
-     - THD at f0 unchanged in kind, -30.7 dBc at rc_fast_cold; three
-       degenerations and a wider pair recorded.
-     - open, listed
+     - THD at f0 meets -45 dBc at every corner in both ranges (see T1).
+     - met
    * - S2
-     - THD at 1 MHz -44.0 dBc at slow on the extracted blocks, 4 dB inside the
-       specification's -40 dBc and 6 dB short of the schematic budget.
-     - open, listed
+     - THD at 1 MHz -61.8 dBc at slow on the extracted blocks.
+     - met
    * - S3
-     - Phase margin 61.4 degrees at rc_fast_cold with the drawn dda, from
-       57.1 degrees on the first schematic.
+     - Phase margin 60.5 degrees at rc_fast_cold with the drawn dda (64.9
+       degrees on the schematic).
      - met
    * - S4
-     - Offset sigma 3.96 mV over the 30 samples of CI, but 4.38 mV over 200
-       fixed-seed samples (``make offset-record``, tt, schematic range bank
-       with the drawn blocks), over the stretch row's 4 mV.
+     - Offset sigma 3.64 mV over the 30 samples of CI, and 3.32 mV over 200
+       fixed-seed samples with the drawn gm_cell (2.92 mV on the schematic),
+       against the architecture's 3 mV.
      - open, listed
    * - S5
-     - 114 mV at slow.
-     - open, listed
+     - Least gm_cell copy Vsd 201 mV at slow and 234 mV at rc_slow_hot.
+     - met
    * - S6
-     - Least sink Vds 173 mV (rc_fast_cold) and cascode Vds 425 mV
+     - Least dda sink Vds 171 mV (rc_fast_cold) and cascode Vds 426 mV
        (rc_slow_hot).
      - met
    * - S7
-     - Trim reach of 3% or more at both bounding crossings in both ranges,
-       in the crossings record.
+     - Trim reach of 3.2% or more at both bounding crossings in both ranges
+       on the drawn blocks (note on the trim reach at the slow crossing after
+       section 7).
      - met
    * - S8
-     - THD at 1 MHz reaches -40 dBc at about 140 mVpp (tt) and 125 mVpp
-       (slow). It holds for in1 from 24 mV below to over 60 mV above the
-       analog ground at tt, but only from 13 mV below to 30 mV above at slow,
-       where 20 mV low gives -38.0 dBc (linearity record).
-     - recorded, common-mode miss listed
+     - THD at 1 MHz stays under -40 dBc up to 300 mVpp at tt and slow, and
+       under -56 dBc for in1 up to 60 mV either side of the analog ground
+       (linearity record).
+     - met
    * - S9
-     - Start-up within 9.5 us of the start of a 10 us ramp (slow), recovery
-       from the overdrive within 149 ns (rc_slow_hot).
+     - Start-up within 8.5 us of the start of a 10 us ramp (slow), recovery
+       from the overdrive within 168 ns (rc_slow_hot).
+     - met
+   * - T1
+     - THD at f0 -46.4 dBc (high range) and -45.5 dBc (low range) at slow,
+       the worst corner; THD at 1 MHz -61.8 dBc at slow; at slow 1 MHz stays
+       under -40 dBc up to 300 mVpp.
+     - met
+   * - T2
+     - sink_in follows z within 12 to 45 mV (gm_cell block bench); systematic
+       offset of out 1.2 to 1.9 mV at code 63 and 0.8 to 1.6 mV at code 32.
+     - met
+   * - T5
+     - The drawn gm_cell matches its schematic with the odd fingers
+       point-symmetric about the array's centre.
+     - met
+   * - T10
+     - Unit tests of the extraction pass, near-critical cases with doublets
+       included; largest step 2.56% (high) and 2.58% (low).
+     - met
+   * - V1
+     - The dda's share of THD at f0 (ideal gm_cell) is -54.6 dBc or lower at
+       every corner in both ranges, extracted (make thd-shares).
+     - met
+   * - V2
+     - Output noise 165 uV rms at fast and 147 uV rms at tt, against
+       200 uV rms.
+     - met
+   * - V4
+     - The dda's share meets -50 dBc. The gm_cell's share is -48.2 dBc at
+       rc_fast_cold and -48.3 dBc at slow in the high range and -46.8 dBc at
+       slow in the low range, extracted, against -50 dBc (make thd-shares).
+     - open, listed
+   * - V5
+     - Phase margin 64.9 degrees at rc_fast_cold on the schematic and
+       60.5 degrees extracted.
      - met

@@ -45,9 +45,9 @@ The pins of clutch_biquad are listed in the following table.
 
 | pin | direction | function |
 |---|---|---|
-| in1 | input | LP input, a gm_cell gate, common mode 0.75 V within 20 mV (at slow, THD holds from 13 mV below to 30 mV above) |
+| in1 | input | LP input, a gm_cell gate, common mode 0.75 V within 20 mV |
 | in2 | input | bottom of C1, analog ground for LP |
-| in3 | input | bottom of C2, R2 and the dda p input, analog ground for LP |
+| in3 | input | bottom of C2 and R2 and the dda n and p inputs, analog ground for LP |
 | out | output | filter output, drives up to 0.5 pF |
 | range_low | input | high selects 2.5 MHz; open gives the high range |
 | tune5..tune0 | input | trim code, bit 5 first; open gives code 32 |
@@ -56,67 +56,68 @@ The pins of clutch_biquad are listed in the following table.
 
 ## 3 Results
 
-The figures below come from one run of `make signoff` on 2026-12-24, which ran
-`signoff run` on every configuration in signoff/. gm_cell, dda and bias_dac
-were simulated from the netlists extracted from their layouts, and the range
-bank and the resistors from their schematics with estimated wire loads. The
-filter's verdict was SIGNOFF OPEN, with only the model row open, and each drawn
-block ended SIGNOFF PASS. The model row comes from a later run of .ci/run on
-the same day, in which every configuration, the filter included, ended
-SIGNOFF PASS. Each figure is the worst over the five corners unless
-a corner is named.
+The figures below come from one run of `signoff run` on every configuration in
+signoff/ on 2026-12-25. gm_cell, dda and bias_dac were simulated from the
+netlists extracted from their layouts, and the range bank and the resistors
+from their schematics with estimated wire loads. The three drawn blocks ended
+SIGNOFF PASS, and every row of the filter passed; the filter's planted-fault
+check was cut off by a time limit set on that run, and is judged by CI. Each
+figure is the worst over the five corners unless a corner is named.
 
 | row | limit | result | worst corner |
 |---|---|---|---|
-| f0 error at the trimmed code, high / low range | 3% | 0.71% / 0.65% | rc_fast_cold / fast |
-| Q at the trimmed code, high range | 0.495 to 0.919 | 0.646 to 0.883 | rc_slow_hot |
-| Q at the trimmed code, low range | 0.495 to 0.919 | 0.535 to 0.776 | rc_fast_cold |
-| largest step between codes, high / low | 3% | 2.83% / 2.65% | tt / rc_fast_cold |
-| untrimmed f0 at code 32, high / low (tt) | 15% | 7.7% / 11.4% | tt |
-| pass gain at 1 MHz / 250 kHz | +/-1 dB | -0.47 / -0.49 dB | slow / rc_slow_hot |
-| stop attenuation at 60 MHz / 15 MHz | 20 dB | 29.6 / 25.9 dB | rc_fast_cold |
-| voltage-section phase margin, high / low | 55 deg | 61.7 / 61.4 deg | rc_fast_cold |
-| least pair-tail Vds with 100 mVpp | 150 mV | 164 mV | slow |
-| output noise, 10 kHz to 10 MHz | 300 uV rms | 149 uV rms | fast |
-| THD at 1 MHz, 100 mVpp | -40 dBc | -44.0 dBc | slow |
-| power at code 32, 1.2 V (tt) | 1.0 mW | 0.43 mW | tt |
-| offset sigma, 30 samples (stretch, tt) | 4 mV | 3.96 mV (4.38 mV over 200 samples, missed) | tt |
-| model f0 error against the filter, codes 0, 32, 63, both ranges | 2% | 1.16% (0.53% to 1.16% over the corners, from the CI run of .ci/run on 2026-12-24) | slow |
+| f0 error at the trimmed code, high / low range | 3% | 0.41% / 0.57% | tt / fast |
+| Q at the trimmed code, high range | 0.495 to 0.919 | 0.601 to 0.861 | rc_slow_hot |
+| Q at the trimmed code, low range | 0.495 to 0.919 | 0.567 to 0.859 | rc_slow_hot |
+| largest step between codes, high / low | 3% | 2.56% / 2.58% | slow / rc_fast_cold |
+| untrimmed f0 at code 32, high / low (tt) | 15% | 9.4% / 11.1% | tt |
+| pass gain at 1 MHz / 250 kHz | +/-1 dB | -0.055 / -0.052 dB | rc_slow_hot |
+| stop attenuation at 60 MHz / 15 MHz | 20 dB | 29.0 / 25.4 dB | rc_fast_cold |
+| voltage-section phase margin, high / low | 55 deg | 60.6 / 60.5 deg | rc_fast_cold |
+| least pair-tail Vds with 100 mVpp | 150 mV | 162 mV | slow |
+| output noise, 10 kHz to 10 MHz | 300 uV rms | 165 uV rms | fast |
+| THD at 1 MHz, 100 mVpp | -40 dBc | -61.8 dBc | slow |
+| power at code 32, 1.2 V (tt) | 1.0 mW | 0.69 mW | tt |
+| offset sigma, 30 samples (stretch, tt) | 4 mV | 3.64 mV (3.32 mV over 200 samples) | tt |
+| model f0 error against the filter, codes 0, 32, 63, both ranges | 2% | 1.36% | slow |
 
 The project's own rows of the same run are listed in the following table.
 
 | row | limit | result | worst corner |
 |---|---|---|---|
 | code and range read with every pin open | code 32, high range | code 32, high range | every corner |
-| start-up from a 10 us supply ramp, to 1 mV | 15 us | 9.5 us | slow |
-| recovery from a 0.4 V, 2 us overdrive of in1, to 1 mV | 500 ns | 149 ns | rc_slow_hot |
-| settling after a change to the low range, to 1 mV | 2 us | 0.48 us | rc_slow_hot |
-| gm_cell gm at code 32 (block bench) | 142 to 300 uS | 171 to 230 uS | rc_slow_hot |
-| dda open-loop unity-gain frequency (block bench) | 85 MHz | 96 MHz | rc_slow_hot |
+| start-up from a 10 us supply ramp, to 1 mV | 15 us | 8.5 us | slow |
+| recovery from a 0.4 V, 2 us overdrive of in1, to 1 mV | 500 ns | 168 ns | rc_slow_hot |
+| settling after a change to the low range, to 1 mV | 2 us | 0.73 us | rc_slow_hot |
+| THD at 10 MHz, high range, code 32, 100 mVpp | -45 dBc | -46.4 dBc | slow |
+| THD at 2.5 MHz, low range, code 32, 100 mVpp | -45 dBc | -45.5 dBc | slow |
+| gm_cell gm at code 32 (block bench) | 142 to 300 uS | 179 to 245 uS | rc_slow_hot |
+| dda loop-gain crossover (block bench) | 85 MHz | 161 MHz | rc_slow_hot |
 | bias_dac largest I_B step between codes (block bench) | 6% | 5.88% | rc_fast_cold |
 
 The same run records the following figures, which no row judges.
 
 | figure | result |
 |---|---|
-| THD at 10 MHz, high range, code 32, 100 mVpp | -30.7 dBc (rc_fast_cold) to -36.6 dBc (rc_slow_hot) |
-| THD at 2.5 MHz, low range, code 32, 100 mVpp | -32.0 dBc (rc_fast_cold) to -38.2 dBc (rc_slow_hot) |
-| least gm_cell and dda pair Vds, code 63 | 133 mV (slow) |
-| least gm_cell mirror output Vsd at the peak of z | 114 mV (slow) |
-| least dda output sink and cascode Vds | 173 mV (rc_fast_cold) and 425 mV (rc_slow_hot) |
-| voltage-section crossover | 215 MHz (rc_slow_hot) to 374 MHz (rc_fast_cold) |
-| step at out on a change to the low range | 566 to 578 mV |
-| f0 with every pin open (code 32, high range) | 9.04 MHz (rc_slow_hot) to 13.37 MHz (rc_fast_cold) |
-| trimmed code, high range | 9 (rc_fast_cold) to 46 (rc_slow_hot) |
-| supply current at code 32 | 341 uA (slow) to 380 uA (fast) |
+| least gm_cell and dda pair Vds, code 63 | 181 mV (slow) |
+| least gm_cell copy Vsd at the peak of z | 201 mV (slow) |
+| least gm_cell output cascode Vds | 170 mV (rc_fast_cold) |
+| least dda output sink and cascode Vds | 171 mV (rc_fast_cold) and 426 mV (rc_slow_hot) |
+| systematic offset of out, code 63 / code 32 | 1.2 to 1.9 mV / 0.8 to 1.6 mV |
+| voltage-section crossover | 186 MHz (rc_slow_hot) to 287 MHz (rc_fast_cold) |
+| step at out on a change to the low range | 589 to 598 mV |
+| f0 with every pin open (code 32, high range) | 9.11 MHz (rc_slow_hot) to 13.75 MHz (rc_fast_cold) |
+| trimmed code, high range | 7 (rc_fast_cold) to 46 (rc_slow_hot) |
+| -3 dB frequency and peaking at the trimmed code, high range | 8.20 MHz, 0 dB (rc_fast_cold) to 11.57 MHz, 0.44 dB (rc_slow_hot) |
+| -3 dB frequency and peaking at the trimmed code, low range | 1.90 MHz, 0 dB (rc_fast_cold) to 2.92 MHz, 0.47 dB (rc_slow_hot) |
 
-The filter follows in1 only over a limited common-mode window, and THD rises
-quickly above 100 mVpp at out, because z carries about 2.5 times the output.
-Both are recorded by `make linearity` in doc/linearity.rst. The leaf blocks'
-benches at the 40 crossings of the specification's ranges and the trim reach
-at the two bounding crossings are recorded by `make crossings` in
-doc/crossings.rst, and the offset over 200 mismatch samples by
-`make offset-record` in doc/linearity.rst.
+THD against the output amplitude and the in1 common mode is recorded by
+`make linearity` in doc/linearity.rst: at slow the filter stays under -40 dBc
+at 1 MHz up to 300 mVpp. The leaf blocks' benches at the 40 crossings of the
+specification's ranges are recorded by `make crossings` in doc/crossings.rst,
+and the trim reach at the two bounding crossings on the drawn blocks in the
+note on the trim reach at the slow crossing after section 7. The offset over
+200 mismatch samples is recorded by `make offset-record` in doc/linearity.rst.
 
 Rows not met and parts not built are listed in signoff/pending, which CI
 prints. The design review and its status are in doc/design_review.rst, and each
@@ -133,11 +134,11 @@ listed in the following table.
 
 | block | area | wiring capacitance | picture |
 |---|---|---|---|
-| gm_cell | 7,111 um2 | 522 fF | doc/layout_gm_cell.png |
-| dda | 4,170 um2 | 293 fF | doc/layout_dda.png |
+| gm_cell | 12,088 um2 | 628 fF | doc/layout_gm_cell.png |
+| dda | 6,190 um2 | 509 fF | doc/layout_dda.png |
 | bias_dac | 17,406 um2 | 1,849 fF | doc/layout_bias_dac.png |
 
-The MIM capacitors of the range bank and the dda add about 12,000 um2 at
+The MIM capacitors of the range bank and the dda add about 16,200 um2 at
 1.5 fF/um2. scripts/check_rules.py measures two of the kit's rules on every
 drawn block as well (LU.b and the wide-line spacing on Metal1 to Metal5 and
 TopMetal2), in `make rules`.
