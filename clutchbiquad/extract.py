@@ -61,8 +61,8 @@ PAIR_AGREEMENT = 0.002      # f0 and Q of adjacent orders agree within this
 HELD_MISFIT = 2e-3          # misfit of a low order that is taken where it holds
 HELD_AGREEMENT = 0.005      # and agreement of its pair with the next order's
 CLUSTER = 3.0               # a split pair is read from the poles and zeros under this multiple
-CLUSTER_DOUBLET = 0.1       # where a doublet in it, this narrow,
-CLEAR = 3.0                 # stands this much closer to its pole than to any other is dropped
+CLUSTER_DOUBLET = 0.1       # a zero this close to a pole there, relative to the pole,
+CLEAR = 3.0                 # and this many times closer to it than to any other, drops both
 MIN_Q = 0.25                # below this two real poles are no pair
 MIN_WEIGHT = 0.05           # weight of the lesser real pole of a pair, of K
 
@@ -392,7 +392,7 @@ def _agree(pair, other, within=PAIR_AGREEMENT):
 
 
 def _choose(results):
-    """The lowest order whose misfit is near the best and whose pair holds one order up."""
+    """The lowest well-fitting order whose pair holds at the next order, else the best fits."""
     # Beside a near-critical pair the fits of highest order can split a
     # doublet either way, so the lowest order that fits well enough and whose
     # pair holds at the next order that gives one comes first

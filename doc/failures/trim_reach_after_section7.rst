@@ -28,7 +28,9 @@ Both ranges' capacitors were scaled down, the high range by about 4.3% and
 the low range by about 1% net, keeping C1 / C2 of each range. The trim sweeps
 at both crossings on the extracted gm_cell, dda and bias_dac (2026-12-25,
 signoff sim of the models configuration with the two crossings added as
-corners) then gave the reach in the following table.
+corners) then gave the reach in the following table. The gm_cell drawing of
+those runs was the one before its tail routing was shortened; the sweeps were
+not repeated on the final drawing.
 
 .. list-table::
    :header-rows: 1

@@ -27,10 +27,22 @@ doublet up but left steps of 2.96% and 3.15%.
 Fix
 ===
 
+Two changes were made, one in the extraction and one in the range bank.
+
 The extraction first takes the lowest order whose misfit is 2e-3 or less and
 whose pair agrees within 0.5% with that of the next order that gives one, and
-only then falls back to the best fits. On the recorded schematic sweeps the
-largest high-range step is then 2.50% to 2.61%, the codes near Q = 0.5 rise
-monotonically, and f0 and Q at the other codes move by 0.25% or less. The
-trim bench on the extracted dda gives largest steps of 2.53% to 2.69% at the
-five corners. The hold PMOS stays at 2 um.
+only then falls back to the best fits. On the recorded schematic sweeps with
+the 2 um hold the largest high-range step was then 2.50% to 2.61%, and f0 and
+Q at the other codes moved by 0.25% or less. With the follower-fed gm_cell the
+trim bench at tt, extracted, still read a 4.0% step between codes 4 and 5, and
+at code 2 no fit gave a pair, because the hold doublet (a zero near 7 MHz at
+tt) then crossed the pair within the code range. Where the largest section is
+a real pole without a real partner, the pair is now read from all the poles
+and zeros under three times its frequency, with a doublet dropped only where
+it stands clear of the other poles.
+
+The hold PMOS was widened from 2 um to 16 um, which moves its doublet about
+eight times higher, far above f0. The CI run of 2026-12-25 on the extracted
+gm_cell, dda and bias_dac gave largest steps of 2.56% (high range) and 2.58%
+(low range) over the five corners. The near-critical cases of the extraction's
+unit tests (pairs of Q 0.47 to 0.5 with a doublet beside them) pass.
