@@ -130,10 +130,10 @@ where in1 reaches out through the gm_cell's input capacitance.
 
 At a fixed code f0 falls with temperature at about -1,320 ppm/K (schematic,
 tt process, 1.2 V), a span of 16.6% from -40 C to 85 C, because gm follows
-I_B / (n U_T). The code must therefore be trimmed at the operating
-temperature. The rejection of supply ripple at out (schematic, tt, code 32) is
-given in the following table, and drawn in doc/plot_f0_temperature.png and
-doc/plot_psrr.png.
+I_B / (n U_T). At a fixed code f0 also moves with the supply, so the code must
+be trimmed at the operating temperature and supply. The rejection of supply
+ripple at out (schematic, tt, code 32) is given in the following table, and
+drawn in doc/plot_f0_temperature.png and doc/plot_psrr.png.
 
 =====  =========  =========  ==========  ===========
 range  100 kHz    1 MHz      at f0       100 MHz

@@ -113,11 +113,12 @@ The same run records the following figures, which no row judges.
 
 THD against the output amplitude and the in1 common mode is recorded by
 `make linearity` in doc/linearity.rst: at slow the filter stays under -40 dBc
-at 1 MHz up to 300 mVpp. The leaf blocks' benches at the 40 crossings of the
-specification's ranges are recorded by `make crossings` in doc/crossings.rst,
-and the trim reach at the two bounding crossings on the drawn blocks in the
-note on the trim reach at the slow crossing after section 7. The offset over
-200 mismatch samples is recorded by `make offset-record` in doc/linearity.rst.
+at 1 MHz up to 300 mVpp. The leaf blocks' benches on the schematics at the 40
+crossings of the specification's ranges, with the trim reach at the two
+bounding crossings, are recorded by `make crossings` in doc/crossings.rst; the
+trim reach on the drawn blocks is in the note on the trim reach at the slow
+crossing after section 7. The offset over 200 mismatch samples is recorded by
+`make offset-record` in doc/linearity.rst.
 
 Rows not met and parts not built are listed in signoff/pending, which CI
 prints. The design review and its status are in doc/design_review.rst, and each
